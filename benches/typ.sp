@@ -1,0 +1,24 @@
+* imara-pulse whole circuit, low range, 2 nA, typical
+
+.include lib/kit_typ.spice
+.include lib/cells.spice
+.include ../analog/imara_pulse.spice
+.include lib/cell.spice
+.include lib/flop_input.spice
+.include lib/sources.spice
+.include lib/surround.spice
+
+.param is_sensor=2n range_select=0 fclk=50k iref_value=40n clocks=425 release={0.25/fclk}
+.ic v(xdut.integ)=0.5
+.options reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1
+.tran 100n {clocks/fclk} 0 {0.1/fclk}
+.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+run
+wrdata wave_2n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+.endc
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by hand. Each finding below names the case that failed, how serious it is, the fix that the design carries and the run that covers it. A case whose covering part is not built yet is marked pending and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A run that starts with ``integ`` at a rail discharges on its first clocks, so a first-pulse start-up figure reads one clock even with I_B dead, and the first records read high.
+     - serious
+     - Whole-circuit benches release rst_n before the first clock with ``integ`` at 0.5 V. Records start at the first settled pulse, counted only after the last pair of consecutive discharge clocks. The start-up bench runs 160 clocks and fails unless ``integ`` stays in the window and pulses go on after settling.
+     - row startup; fault ``dead_discharge_cascode`` (cascode line tied to vss) must fail it
+   * - R2
+     - A plain flip-flop output merges pulses above I_S = I_B / 2 and folds the frequency down.
+     - serious
+     - ``pulse`` is return to zero (q and not clk, a kit NOR of q_b and clk).
+     - goal ``overload.missing_edges`` = 0 at I_S = 2 I_B, every corner
+   * - R3
+     - Reset or a stopped clock leaves charge outside the loop, and a release of rst_n near a clock edge puts the loop and the counter a clock apart.
+     - moderate
+     - rst_n is re-timed by one kit flip-flop for the loop and for the counter (``rst_q_n``). The counter withholds valid for the first gate after reset.
+     - re-timing in the top; counter bench case and reset-release run pending
+   * - R4
+     - A range change in the middle of a gate mixes ranges and can cut the packet in flight.
+     - moderate
+     - range_hi is re-timed on clk, so units and tail change only between packets. The counter restarts its gate on a change of ``rng``.
+     - re-timing in the top; counter bench case and range-switch run pending
+   * - R5
+     - Diode and cross-coupled PMOS loads keep the comparator's low level near vdd - 0.4 V, above the inverter's trip point.
+     - serious
+     - An output stage of two PMOS into an NMOS mirror sits between the decision nodes and the inverters.
+     - row function_typ
+   * - R6
+     - .noise of the whole loop finds ``integ`` at a rail, a bias that never occurs.
+     - serious
+     - Two block-level .noise runs with ``integ`` held at V_REF, the I_B branch weighted by d = 0.25.
+     - rows noise_low, noise_stretch
+   * - R7
+     - Units 2 to 10 switched off at their cascodes still leak into the steered node at fast, 70 C.
+     - serious
+     - Units 2 to 10 have their own steering pair B, which holds them on vdump in the low range.
+     - rows gain_low, function_low at the fast corner
+   * - R8
+     - Matching and leakage force long narrow devices, and series stacks double the MOS count and the run time.
+     - serious
+     - Mirror devices at g_m/I of 12 /V or less, stacks of devices no longer than 10 um, at most 320 MOS and 90 s a 400-clock run.
+     - measured MOS count and run time; rows gain_low_mismatch, gain_high_mismatch
+   * - R9
+     - Systematic gain parts plus 3 sigma exceed the mismatch row, and 20 samples scatter the 3 sigma figure.
+     - moderate
+     - Systematic gain error held to 1.5 % at typical; quantisation carried in the random part.
+     - rows gain_low_mismatch, gain_high_mismatch
+   * - R10
+     - The steering common node recharges from ``integ`` to vdump at every switch-off, a slope error that depends on d.
+     - moderate
+     - vdump at 0.50 V near the node's average at switch-off, common node at most 20 fF, packet error against d taken into the model.
+     - rows gain_low, gain_high; model_agree rows pending
+   * - R11
+     - A 1 GOhm shunt on iref takes up to 2.7 % of the reference.
+     - moderate
+     - The bench feeds iref through 100 GOhm.
+     - rows gain_low, gain_high
+   * - R12
+     - Power taken from vdd alone misses I_B (1 - d) drawn from vdump.
+     - minor
+     - Power counts the currents through vdd, vdump and iref at vdd, less I_S.
+     - rows power_low, power_high
+
+Second review
+-------------
+
+A second reading of the plan found three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a reset at the rail the first pulse always follows a clock without discharge, so a start-up figure of 2 or 3 clocks passes a loop that is still overloaded, or never settles.
+     - serious
+     - The first settled pulse is the first one after the last pair of consecutive discharge clocks. The start-up run lasts 160 clocks, 110 beyond the row's limit, and fails unless ``integ`` stays in the window and pulses go on to the end.
+     - row startup; fault ``dead_discharge_cascode``; measurement tests of an overloaded start
+   * - S2
+     - The model's single input mirror ratio misses the mirror's own nonlinearity near the top of the high range at slow, so the INL rows can pass a design whose true INL is 0.66 % of full scale.
+     - moderate
+     - The model is to interpolate the mirror's output current against I_S over each full range, end points included, and against ``integ`` voltage, from block runs at each corner.
+     - pending with the model
+   * - S3
+     - The counter samples ``dis`` on the same clock edge that changes it, so clock skew can split a count at a carry. ``rng`` and ``rst_q_n`` race the same way.
+     - moderate
+     - The counter captures ``dis``, ``rng`` and ``rst_q_n`` on the falling edge of clk, half a period after they change, and the flow's constraints say so.
+     - pending with the counter

@@ -1,0 +1,101 @@
+"""Whole-circuit bench run by sign-off as a command: the project's deck on the corner's models and cells.
+
+python -m imara.whole gain --deck benches/gain_low.sp --range low --points 5n,10n
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDALONE = ("lib/kit_typ.spice", "lib/cells.spice")
+
+
+class SampleRefused(RuntimeError):
+    """A mismatch sample that this bench does not simulate."""
+
+
+def signoff_deck(deck, header, netlist):
+    """The deck with sign-off's models and cells in place of the ones it loads for runs by hand."""
+    lines = [f"* {deck.name} on the sign-off corner", f".include {header}", f".include {netlist}"]
+    for line in deck.read_text().splitlines()[1:]:
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match and match[1] in STANDALONE:
+            continue
+        if match:
+            line = f".include {(deck.parent / match[1]).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def point_deck(text, name, current):
+    """The deck for one sensor current: its own parameter value, one run and one wave file."""
+    text = re.sub(r"(?m)^(\.param .*?\bis_sensor=)\S+", lambda match: f"{match[1]}{current}", text, count=1)
+    vectors = re.search(r"(?m)^wrdata \S+ (.*)$", text)
+    if not vectors:
+        raise ValueError("the deck writes no wave file")
+    control = (".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=9\nrun\n"
+               f"wrdata wave_{name}.txt {vectors[1]}\n.endc\n")
+    return re.sub(r"(?ms)^\.control\b.*?^\.endc\b\n?", lambda match: control, text, count=1)
+
+
+def run_points(folder, text, names):
+    """Run one deck for each sensor current, side by side, and report the first failure."""
+    runs = {}
+    for name in names:
+        (folder / f"run_{name}.sp").write_text(point_deck(text, name, name))
+        log = open(folder / f"run_{name}.log", "w")
+        runs[name] = (subprocess.Popen(["ngspice", "-b", f"run_{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+    failures = []
+    for name, (process, log) in runs.items():
+        status = process.wait()
+        log.close()
+        lines = (folder / f"run_{name}.log").read_text(errors="replace").splitlines()
+        failed = [line for line in lines if re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", line)]
+        if status != 0 or failed:
+            failures.append(f"{name}: ngspice exited with {status}" + (f", {failed[0][:160]}" if failed else ""))
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m imara.whole", description=__doc__.splitlines()[0])
+    parser.add_argument("kind", choices=("gain",))
+    parser.add_argument("--deck", required=True)
+    parser.add_argument("--range", choices=sorted(bench.RANGES), required=True)
+    parser.add_argument("--points", required=True)
+    options = parser.parse_args(argv)
+    names = [name.strip() for name in options.points.split(",") if name.strip()]
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; this command runs under signoff", file=sys.stderr)
+        return 2
+
+    # Refuse mismatch samples: one costs two 400-clock transients (about an hour of CPU), and the
+    # 40 samples of the two gain rows would not fit in CI's time.
+    if "_mismatch" in header.read_text():
+        print("error: whole-circuit mismatch samples are not simulated; see the gain_*_mismatch rows in signoff/pending",
+              file=sys.stderr)
+        return 3
+
+    # run one transient for each current
+    deck = ROOT / options.deck
+    print(f"running {deck.name} at {', '.join(names)} in {folder}", flush=True)
+    failures = run_points(folder, signoff_deck(deck, header, netlist), names)
+    if failures:
+        print("error: " + "; ".join(failures), file=sys.stderr)
+        return 1
+
+    # measure
+    return bench.main([options.kind, "--range", options.range, "--points", options.points, "--dir", str(folder)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
