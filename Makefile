@@ -5,7 +5,7 @@ RANGE ?= low
 IS ?= 2n
 CONFIG := signoff/imara_pulse.toml
 
-.PHONY: typ check test signoff bench clean
+.PHONY: typ check test signoff bench plots clean
 
 # whole circuit at the typical corner
 typ:
@@ -25,6 +25,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/imara_pulse
 
 clean:
 	rm -rf build

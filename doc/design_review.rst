@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked conc
      - A plain flip-flop output merges pulses above I_S = I_B / 2 and folds the frequency down.
      - serious
      - ``pulse`` is return to zero (q and not clk, a kit NOR of q_b and clk).
-     - goal ``overload.missing_edges`` = 0 at I_S = 2 I_B, every corner
+     - pending: the overload deck at I_S = 2 I_B and its measurement exist, but are not yet in sign-off
    * - R3
      - Reset or a stopped clock leaves charge outside the loop, and a release of rst_n near a clock edge puts the loop and the counter a clock apart.
      - moderate

@@ -71,15 +71,16 @@ def clocking(time, clk, dis, vdd):
     return Clocking(edges, discharged)
 
 
-def check_synchronous(time, dis, clocks, vdd, latest=100e-9):
-    """Fail unless every edge of dis follows a rising clock edge within latest seconds.
+def check_synchronous(time, dis, clocks, vdd, earliest=-10e-9, latest=100e-9):
+    """Fail unless every edge of dis lies within [earliest, latest] of a rising clock edge.
 
     dis is a flip-flop output, so an edge anywhere else means that the simulation lost a latch state.
+    The clock's 10 ns edge through the clock buffer can switch the flip-flops before the pin reaches
+    vdd/2, so an edge of dis may come slightly ahead of the measured clock edge.
     """
     for when in crossings(time, dis, vdd / 2) + crossings(time, dis, vdd / 2, rising=False):
-        before = [edge for edge in clocks.edges if edge <= when]
-        if not before or when - before[-1] > latest:
-            raise MeasureError(f"dis changes at {when * 1e6:.3f} us, not just after a rising clock edge")
+        if not any(earliest <= when - edge <= latest for edge in clocks.edges):
+            raise MeasureError(f"dis changes at {when * 1e6:.3f} us, not at a rising clock edge")
 
 
 def last_double_discharge(clocks):

@@ -135,5 +135,11 @@ def test_dis_edge_between_clock_edges_fails():
     measure.check_synchronous(wave["time"], wave["v(dis)"], clocks, VDD)
     late = train(every(4, 40, start=2), F_CLOCK, VDD, delay=3e-6)
     late_clocks = measure.clocking(late["time"], late["v(clk_pin)"], late["v(dis)"], VDD)
-    with pytest.raises(measure.MeasureError, match="not just after"):
+    with pytest.raises(measure.MeasureError, match="not at a rising clock edge"):
         measure.check_synchronous(late["time"], late["v(dis)"], late_clocks, VDD)
+
+
+def test_dis_edge_slightly_ahead_of_the_clock_is_accepted():
+    early = train(every(4, 40, start=2), F_CLOCK, VDD, delay=-4e-9)
+    clocks = measure.clocking(early["time"], early["v(clk_pin)"], early["v(dis)"], VDD)
+    measure.check_synchronous(early["time"], early["v(dis)"], clocks, VDD)

@@ -8,4 +8,6 @@ Cause
   ngspice's truncation-error control compares each node's charge change with ``reltol`` times the charge, floored at ``chgtol`` (1e-14 C). The internal nodes of the kit flip-flops hold about 1 fC, so the default control never shortens a step for them. ngspice then steps across a clock edge or a change of the D input in one large step, and Newton iteration, which has no voltage limiting in the OSDI transistor model, can settle the master or slave latch in the wrong state.
 
 Fix
-  The whole-circuit decks set ``reltol=1e-3 abstol=1e-15 chgtol=1e-18 trtol=1`` with trapezoidal integration. Gear integration at the same tolerances still lost state, and ``trtol=2`` lost it too. Every clock edge then takes about 150 time points, and a 400-clock run costs about 2 s a clock at the typical corner.
+  The whole-circuit decks set ``reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1`` with trapezoidal integration. With ``reltol=1e-3`` the typical corner held its state over 40 clocks but the slow corner did not, Gear integration lost state at the typical corner, and ``trtol=2`` lost it in the digital part alone. With the chosen tolerances 40-clock runs at typ, slow and fast (low range) and at typ and slow (high range) kept every ``dis`` edge on a clock edge. Every clock edge then takes a few hundred time points, and a 40-clock run took about 190 s.
+
+  The measurement code checks every run for this failure: a run in which ``dis`` changes anywhere but just after a rising clock edge is refused.

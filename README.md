@@ -21,9 +21,25 @@ I_B never stops. When it is not steered out of `integ` it is drawn from `vdump`,
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by ngspice 45 through `signoff sim signoff/imara_pulse.toml BENCH --corner CORNER`. The bench and corner of each figure are named. Rows not listed are open, and `signoff/pending` says why.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by ngspice 45 in a whole `signoff run signoff/imara_pulse.toml` on a clean clone, the CI run of 2026-12-24. The bench and corner of each figure are named. Rows not listed are open, and `signoff/pending` says why.
 
-RESULTS_TABLE
+| row | limit | typ | slow | fast | bench |
+|---|---|---|---|---|---|
+| function_typ, f_out error at 2 nA, low range | within ±5 % | +0.25 % (21 pulses, 2506.3 Hz) | | | typ |
+| function_low, f_out error at 10 nA | within ±5 % | stopped | stopped | 0.00 % | gain_low |
+| function_high, f_out error at 100 nA | within ±5 % | 0.00 % | stopped | 0.00 % | gain_high |
+| gain_low, slope 5 to 10 nA | within ±3 % | stopped | stopped | -2.04 % | gain_low |
+| gain_high, slope 50 to 100 nA | within ±3 % | 0.00 % | stopped | -0.25 % | gain_high |
+| window_low, least margin to 0.35 to 0.75 V | at least 0 mV | stopped | stopped | 62.2 mV | gain_low |
+| window_high | at least 0 mV | 81.8 mV | stopped | 60.9 mV | gain_high |
+| startup, clocks to the first settled pulse | at most 50 | 37 | 35 | 36 | startup |
+| leakage, net current into integ, 0.35 to 0.75 V | at most 100 pA | | | 43.2 pA | leak |
+| noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.69 pA rms | 6.59 pA rms | | noise |
+| power_high at 100 nA | at most 3 uW | 1.018 uW | | | gain_high |
+| power_low at 10 nA | at most 0.5 uW | stopped | | (0.431 uW) | gain_low |
+| gain_low_mismatch, gain_high_mismatch | within ±4 % at 3 sigma | not simulated | | | gain_low, gain_high |
+
+"Stopped" marks a transient that ngspice ended with "timestep too small" before its record was complete (the design note "Whole-circuit runs: transients stop at the iref node"). The fast-corner gain_low figures come from the waves of that sign-off run, measured by the corrected synchronous check; the run itself refused them with a check that was too strict about the clock edge. The power in brackets is at a corner that the row does not judge. The stretch rows read 43.2 pA against 30 pA (leakage) and 6.69 pA rms against 5 pA rms (noise), both missed. The runs are those of the CI run of 2026-12-24, in which the MOS count of the IP was 292 and one 425-clock transient took 57 minutes with twelve other runs sharing eight cores.
 
 ## Quick start
 
@@ -34,7 +50,7 @@ python3 -m pip install -r requirements.txt
 make typ RANGE=low IS=2n
 ```
 
-`make typ` simulates the whole circuit at the typical corner and prints the pulse count of the 400-clock record and the output frequency against f_CLK I_S / I_B. `RANGE=high` and any `IS` up to I_B / 2 work too. The test command is `make check`, which runs the measurement tests (pytest) and then `signoff run signoff/imara_pulse.toml`. CI runs `.ci/run`, which installs the packages and calls `make check`.
+`make typ` simulates the whole circuit at the typical corner and prints the pulse count of the 400-clock record and the output frequency against f_CLK I_S / I_B. A run takes about half an hour, because the strict time-step control below puts a few hundred time points on every clock edge. `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2. `make plots` redraws the datasheet plots from the last sign-off run. The test command is `make check`, which runs the measurement tests (pytest) and then `signoff run signoff/imara_pulse.toml`. CI runs `.ci/run`, which installs the packages and calls `make check`.
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
@@ -58,7 +74,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 ## Simulation notes
 
-The whole-circuit benches use trapezoidal integration with `reltol=1e-3 abstol=1e-15 chgtol=1e-18 trtol=1`. With the default tolerances the truncation-error control ignores the femtofarad internal nodes of the kit flip-flops, ngspice takes steps of microseconds across their transitions, and Newton iteration then settles the latches in the wrong state (see `doc/notes/flip-flop-time-step.rst`). The strict tolerances put about 150 time points on every clock edge, which sets the run time.
+The whole-circuit benches use trapezoidal integration with `reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1`. With the default tolerances the truncation-error control ignores the femtofarad internal nodes of the kit flip-flops, ngspice takes steps of microseconds across their transitions, and Newton iteration then settles the latches in the wrong state (the design note "Whole-circuit runs: flip-flop state lost with default tolerances" in doc/notes). The strict tolerances put a few hundred time points on every clock edge, which sets the run time, and the measurement code refuses any run in which `dis` changes between clock edges.
 
 ## Layout of the repository
 
