@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who worked concrete cases through it by hand. Each finding below names the case that failed, how serious it is, the fix that the design carries and the run that covers it. A case whose covering part is not built yet is marked pending and stands in ``signoff/pending``.
+The design review worked concrete cases through the plan by hand, without simulation, before any circuit was drawn. Each finding below names the case that failed, how serious it is, the fix that the design carries and the run that covers it. A case whose covering part is not built yet is marked pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
