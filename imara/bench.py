@@ -22,14 +22,20 @@ def wave_file(folder, current):
     return Path(folder) / f"wave_{current}.txt"
 
 
-def analyse(path, current, vdd, f_clock, i_discharge):
-    """One whole-circuit run: its record, frequency, error, window margin and power."""
+def load_run(path, vdd, f_clock):
+    """A whole-circuit run's waves, time and clocking, refused unless its clock and dis are sound."""
     wave = read_wrdata(path)
     time = column(wave, "time")
     clocks = measure.clocking(time, column(wave, "v(clk_pin)"), column(wave, "v(dis)"), vdd)
     if abs(clocks.period * f_clock - 1) > 1e-3:
         raise measure.MeasureError(f"{path}: clock period {clocks.period:g} s, expected {1 / f_clock:g} s")
     measure.check_synchronous(time, column(wave, "v(dis)"), clocks, vdd)
+    return wave, time, clocks
+
+
+def analyse(path, current, vdd, f_clock, i_discharge):
+    """One whole-circuit run: its record, frequency, error, window margin and power."""
+    wave, time, clocks = load_run(path, vdd, f_clock)
     pulses = measure.crossings(time, column(wave, "v(pulse)"), vdd / 2)
     record = measure.record(pulses, clocks)
     ideal = measure.ideal_frequency(f_clock, current, i_discharge)
@@ -50,10 +56,7 @@ def analyse(path, current, vdd, f_clock, i_discharge):
 
 def settle(path, vdd, f_clock, tail_clocks=100):
     """Clocks from the start of the supply ramp to the first settled pulse, checked to stay settled."""
-    wave = read_wrdata(path)
-    time = column(wave, "time")
-    clocks = measure.clocking(time, column(wave, "v(clk_pin)"), column(wave, "v(dis)"), vdd)
-    measure.check_synchronous(time, column(wave, "v(dis)"), clocks, vdd)
+    wave, time, clocks = load_run(path, vdd, f_clock)
     pulses = measure.crossings(time, column(wave, "v(pulse)"), vdd / 2)
     first = measure.first_settled_pulse(pulses, clocks)
     never = len(clocks.edges) + 1
@@ -76,14 +79,9 @@ def settle(path, vdd, f_clock, tail_clocks=100):
 
 def overload_edges(path, vdd, f_clock, skip=10):
     """Clocks after the first skip, and pulse rising edges in them; a return-to-zero pulse gives one a clock."""
-    wave = read_wrdata(path)
-    time = column(wave, "time")
-    clocks = measure.clocking(time, column(wave, "v(clk_pin)"), column(wave, "v(dis)"), vdd)
-    if abs(clocks.period * f_clock - 1) > 1e-3:
-        raise measure.MeasureError(f"{path}: clock period {clocks.period:g} s, expected {1 / f_clock:g} s")
+    wave, time, clocks = load_run(path, vdd, f_clock)
     if len(clocks.edges) <= skip + 1:
         raise measure.MeasureError(f"{path}: {len(clocks.edges)} clock edges, fewer than {skip + 2}")
-    measure.check_synchronous(time, column(wave, "v(dis)"), clocks, vdd)
     start, end = clocks.edges[skip], clocks.edges[-1]
     pulses = [when for when in measure.crossings(time, column(wave, "v(pulse)"), vdd / 2) if start <= when < end]
     return len(clocks.edges) - 1 - skip, len(pulses)

@@ -16,10 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDALONE = ("lib/kit_typ.spice", "lib/cells.spice")
 
 
-class SampleRefused(RuntimeError):
-    """A mismatch sample that this bench does not simulate."""
-
-
 def signoff_deck(deck, header, netlist):
     """The deck with sign-off's models and cells in place of the ones it loads for runs by hand."""
     lines = [f"* {deck.name} on the sign-off corner", f".include {header}", f".include {netlist}"]
