@@ -10,8 +10,8 @@
 
 .param is_sensor=50n range_select=1 fclk=500k iref_value=40n clocks=412 release={0.25/fclk}
 .ic v(xdut.integ)=0.5
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1
-.tran 100n {clocks/fclk} 0 {0.1/fclk}
+.options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
+.tran 100n {clocks/fclk} 0 {0.0125/fclk}
 .save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
 
 .control

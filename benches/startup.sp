@@ -22,8 +22,8 @@ Vdump_src dump_src 0 pwl(0 0 {ramp} 0.50)
 Vmeas_dump dump_src dump_mid 0
 Rdump_src dump_mid vdump_pin 1k
 
-.options reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1
-.tran 100n {clocks/fclk} 0 {0.1/fclk} uic
+.options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
+.tran 100n {clocks/fclk} 0 {0.0125/fclk} uic
 .save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
 
 .control

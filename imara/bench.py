@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import measure
 from .units import parse_si
-from .waveform import WaveformError, column, read_wrdata
+from .waveform import WaveformError, column, read_raw, read_wrdata
 
 RANGES = {
     "low": {"f_clock": 50e3, "i_discharge": 40e-9},
@@ -24,7 +24,7 @@ def wave_file(folder, current):
 
 def load_run(path, vdd, f_clock):
     """A whole-circuit run's waves, time and clocking, refused unless its clock and dis are sound."""
-    wave = read_wrdata(path)
+    wave = read_raw(path) if Path(path).suffix == ".raw" else read_wrdata(path)
     time = column(wave, "time")
     clocks = measure.clocking(time, column(wave, "v(clk_pin)"), column(wave, "v(dis)"), vdd)
     if abs(clocks.period * f_clock - 1) > 1e-3:

@@ -44,3 +44,66 @@ def column(waveform, name):
     if key not in waveform:
         raise WaveformError(f"no vector {name} among {', '.join(waveform)}")
     return waveform[key]
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file of one real analysis into {name: [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such raw file")
+    lines = path.read_text(errors="replace").splitlines()
+
+    # header up to Values:
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise WaveformError(f"{path}: not an ASCII raw file (no variable count, Variables: or Values:)") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:values_at]):
+        raise WaveformError(f"{path}: complex data, a transient raw file is real")
+    names = [line.split()[1].lower() for line in lines[start:values_at] if line.strip()]
+    if len(names) != count or count < 2:
+        raise WaveformError(f"{path}: {len(names)} variable names for a count of {count}")
+
+    # points of count values, the first line carrying the point's index; a cut last point is dropped
+    words = [line.split() for line in lines[values_at + 1:] if line.strip()]
+    columns = {name: [] for name in names}
+    for first in range(0, len(words) - count + 1, count):
+        point = words[first:first + count]
+        if len(point[0]) != 2 or any(len(word) != 1 for word in point[1:]):
+            raise WaveformError(f"{path}: point {first // count} is not laid out as index, then one value a line")
+        try:
+            values = [float(point[0][1])] + [float(word[0]) for word in point[1:]]
+        except ValueError:
+            raise WaveformError(f"{path}: not a number in point {first // count}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if len(time) < 2:
+        raise WaveformError(f"{path}: fewer than two points")
+    declared = next((line.split(":", 1)[1].strip() for line in lines[:values_at] if line.startswith("No. Points:")), "0")
+    if declared not in ("", "0") and int(declared) != len(time):
+        raise WaveformError(f"{path}: {len(time)} whole points for {declared} declared")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path}: the first variable ({names[0]}) does not rise")
+    return columns
+
+
+def last_time(path):
+    """The time of the last whole point written so far to an ASCII raw file, or None."""
+    try:
+        with open(path, "rb") as raw:
+            raw.seek(0, 2)
+            raw.seek(max(0, raw.tell() - 4096))
+            tail = raw.read().decode(errors="replace").splitlines()
+    except OSError:
+        return None
+    for line in reversed(tail[:-1]):
+        words = line.split()
+        if len(words) == 2 and words[0].isdigit():
+            try:
+                return float(words[1])
+            except ValueError:
+                return None
+    return None

@@ -15,6 +15,12 @@ from . import bench
 ROOT = Path(__file__).resolve().parent.parent
 STANDALONE = ("lib/kit_typ.spice", "lib/cells.spice")
 
+# Largest time step of each attempt, as a share of the clock period. A run that ngspice stops
+# with "timestep too small" is simulated again with a smaller one (see the design note on the
+# transient stops); every attempt is reported.
+MAX_STEPS = (0.0125, 0.01, 0.008)
+STOPPED = re.compile(r"(?i)timestep too small")
+
 
 def signoff_deck(deck, header, netlist):
     """The deck with sign-off's models and cells in place of the ones it loads for runs by hand."""
@@ -29,9 +35,13 @@ def signoff_deck(deck, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def point_deck(text, name, current):
+def point_deck(text, name, current, max_step=None):
     """The deck for one sensor current: its own parameter value, one run and one wave file."""
     text = re.sub(r"(?m)^(\.param .*?\bis_sensor=)\S+", lambda match: f"{match[1]}{current}", text, count=1)
+    if max_step is not None:
+        text, found = re.subn(r"(?m)^(\.tran \S+ \S+ \S+ )\{[0-9.e-]+/fclk\}", lambda match: f"{match[1]}{{{max_step:g}/fclk}}", text, count=1)
+        if not found:
+            raise ValueError("the deck's .tran line has no maximum step of the form {share/fclk}")
     vectors = re.search(r"(?m)^wrdata \S+ (.*)$", text)
     if not vectors:
         raise ValueError("the deck writes no wave file")
@@ -40,27 +50,54 @@ def point_deck(text, name, current):
     return re.sub(r"(?ms)^\.control\b.*?^\.endc\b\n?", lambda match: control, text, count=1)
 
 
+def start(folder, text, name, attempt):
+    """Start ngspice on one point's deck in the background."""
+    deck = folder / f"run_{name}.sp"
+    deck.write_text(point_deck(text, name, name, MAX_STEPS[attempt]))
+    log = folder / f"run_{name}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def outcome(process, log):
+    """None for a clean run, "stopped" for a time-step stop, or the error that ended the run."""
+    status = process.wait()
+    lines = log.read_text(errors="replace").splitlines()
+    if any(STOPPED.search(line) for line in lines):
+        return "stopped", next(line for line in lines if STOPPED.search(line))[:160]
+    failed = [line for line in lines if re.search(r"(?i)simulation\(s\) aborted|^error", line)]
+    if status != 0 or failed:
+        return "failed", f"ngspice exited with {status}" + (f", {failed[0][:160]}" if failed else "")
+    return None, ""
+
+
 def run_points(folder, text, names):
     """Run one deck for each sensor current, side by side, and report the first failure."""
-    runs = {}
-    for name in names:
-        (folder / f"run_{name}.sp").write_text(point_deck(text, name, name))
-        log = open(folder / f"run_{name}.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", f"run_{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+    runs = {name: (0, *start(folder, text, name, 0)) for name in names}
     failures = []
-    for name, (process, log) in runs.items():
-        status = process.wait()
-        log.close()
-        lines = (folder / f"run_{name}.log").read_text(errors="replace").splitlines()
-        failed = [line for line in lines if re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", line)]
-        if status != 0 or failed:
-            failures.append(f"{name}: ngspice exited with {status}" + (f", {failed[0][:160]}" if failed else ""))
+    while runs:
+        name, (attempt, process, log) = next(iter(runs.items()))
+        del runs[name]
+        kind, why = outcome(process, log)
+
+        # simulate a stopped point again with a smaller largest step
+        if kind == "stopped" and attempt + 1 < len(MAX_STEPS):
+            log.rename(folder / f"run_{name}.attempt{attempt + 1}.log")
+            print(f"note: {name} stopped ({why}) with a largest step of T/{1 / MAX_STEPS[attempt]:g}; "
+                  f"simulating it again with T/{1 / MAX_STEPS[attempt + 1]:g}", flush=True)
+            runs[name] = (attempt + 1, *start(folder, text, name, attempt + 1))
+            continue
+        if kind:
+            failures.append(f"{name}: {why} (attempt {attempt + 1} of {len(MAX_STEPS)})")
+        elif attempt:
+            print(f"note: {name} ran on attempt {attempt + 1}, largest step T/{1 / MAX_STEPS[attempt]:g}", flush=True)
     return failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m imara.whole", description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=("gain",))
+    parser.add_argument("kind", choices=("typ", "gain", "startup", "overload"))
     parser.add_argument("--deck", required=True)
     parser.add_argument("--range", choices=sorted(bench.RANGES), required=True)
     parser.add_argument("--points", required=True)

@@ -42,3 +42,60 @@ def test_mismatch_sample_is_refused(tmp_path, monkeypatch, capsys):
 def test_outside_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert whole.main(["gain", "--deck", "benches/gain_low.sp", "--range", "low", "--points", "5n,10n"]) == 2
+
+
+def test_point_deck_sets_the_largest_step():
+    text = whole.signoff_deck(ROOT / "benches" / "gain_low.sp", Path("h"), Path("c"))
+    deck = whole.point_deck(text, "5n", "5n", max_step=0.01)
+    assert "\n.tran 100n {clocks/fclk} 0 {0.01/fclk}\n" in deck
+
+
+def test_point_deck_without_step_form_fails():
+    with pytest.raises(ValueError):
+        whole.point_deck("* t\n.param is_sensor=5n\n.tran 1n 1u\n.control\nwrdata w.txt v(a)\n.endc\n", "5n", "5n", max_step=0.01)
+
+
+class FakeProcess:
+    def __init__(self, status):
+        self.status = status
+
+    def wait(self):
+        return self.status
+
+
+def fake_runs(tmp_path, monkeypatch, texts):
+    """Replace ngspice by logs that say, attempt by attempt, how each point ended."""
+    started = []
+
+    def start(folder, text, name, attempt):
+        started.append((name, attempt))
+        log = folder / f"run_{name}.log"
+        status, words = texts[name][attempt]
+        log.write_text(words)
+        return FakeProcess(status), log
+
+    monkeypatch.setattr(whole, "start", start)
+    return started
+
+
+def test_stopped_point_runs_again_with_a_smaller_step(tmp_path, monkeypatch, capsys):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 0.00013, timestep = 3.1e-19\n"
+    started = fake_runs(tmp_path, monkeypatch, {"5n": [(1, stop), (0, "ok\n")], "10n": [(0, "ok\n")]})
+    assert whole.run_points(tmp_path, "", ["5n", "10n"]) == []
+    assert started == [("5n", 0), ("10n", 0), ("5n", 1)]
+    output = capsys.readouterr().out
+    assert "5n stopped" in output and "ran on attempt 2" in output
+    assert (tmp_path / "run_5n.attempt1.log").read_text() == stop
+
+
+def test_point_that_always_stops_fails(tmp_path, monkeypatch):
+    stop = (1, "Timestep too small\n")
+    fake_runs(tmp_path, monkeypatch, {"5n": [stop] * len(whole.MAX_STEPS)})
+    failures = whole.run_points(tmp_path, "", ["5n"])
+    assert len(failures) == 1 and f"attempt {len(whole.MAX_STEPS)} of" in failures[0]
+
+
+def test_other_ngspice_error_is_not_retried(tmp_path, monkeypatch):
+    started = fake_runs(tmp_path, monkeypatch, {"5n": [(1, "Error: unknown subckt\n")]})
+    failures = whole.run_points(tmp_path, "", ["5n"])
+    assert started == [("5n", 0)] and "exited with 1" in failures[0]
