@@ -39,11 +39,11 @@ Cw_stage stage vss 2f
 Cw_stage_b stage_b vss 1f
 .ends comparator
 
-* Comparator tail unit, same stack as the bias unit
+* Comparator tail unit
+* The tail needs no precision, so the unit is two narrow devices, not the five-device stack of a
+* discharge unit. At the unit's vbn it carries 47 nA at typ, 37 nA at slow and 57 nA at fast, and
+* it puts a sixth of the stack's gate area and tunnelling current on vbn.
 .subckt comparator_unit drain gate source
-XM1 drain gate n1 source sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM2 n1 gate n2 source sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM3 n2 gate n3 source sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM4 n3 gate n4 source sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM5 n4 gate source source sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM1 drain gate n1 source sg13_lv_nmos w=0.2u l=10u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XM2 n1 gate source source sg13_lv_nmos w=0.2u l=10u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 .ends comparator_unit

@@ -1,11 +1,19 @@
 * Clock, inputs, cell, IP and output loads of the whole-circuit benches
 
 * clock with 10 ns edges through 1 kOhm, first rising edge half a period in
-* Split each edge into ten 1 ns segments. Every segment end is a breakpoint, which keeps the time
-* step small while the kit flip-flops switch; one linear edge let Newton diverge in some runs.
-Vclk clk_src 0 pwl(0 0 {0.5/fclk} 0 {0.5/fclk + 1n} {0.1*vdd} {0.5/fclk + 2n} {0.2*vdd} {0.5/fclk + 3n} {0.3*vdd} {0.5/fclk + 4n} {0.4*vdd} {0.5/fclk + 5n} {0.5*vdd} {0.5/fclk + 6n} {0.6*vdd} {0.5/fclk + 7n} {0.7*vdd} {0.5/fclk + 8n} {0.8*vdd} {0.5/fclk + 9n} {0.9*vdd} {0.5/fclk + 10n} {1.0*vdd}
-+ {1/fclk} {vdd} {1/fclk + 1n} {0.9*vdd} {1/fclk + 2n} {0.8*vdd} {1/fclk + 3n} {0.7*vdd} {1/fclk + 4n} {0.6*vdd} {1/fclk + 5n} {0.5*vdd} {1/fclk + 6n} {0.4*vdd} {1/fclk + 7n} {0.3*vdd} {1/fclk + 8n} {0.2*vdd} {1/fclk + 9n} {0.1*vdd} {1/fclk + 10n} {0.0*vdd}
-+ {1.5/fclk} 0) r={0.5/fclk}
+* Build each edge from ten 1 ns steps of vdd/10, one pulse source a step in series. Every step's
+* corners are breakpoints, which keep the time step small while the kit flip-flops switch; a
+* single linear edge let Newton diverge in some runs, and a repeated PWL source gave double edges.
+Vclk0 clk_src clk_step1 pulse(0 {vdd/10} {0.5/fclk + 0n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk1 clk_step1 clk_step2 pulse(0 {vdd/10} {0.5/fclk + 1n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk2 clk_step2 clk_step3 pulse(0 {vdd/10} {0.5/fclk + 2n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk3 clk_step3 clk_step4 pulse(0 {vdd/10} {0.5/fclk + 3n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk4 clk_step4 clk_step5 pulse(0 {vdd/10} {0.5/fclk + 4n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk5 clk_step5 clk_step6 pulse(0 {vdd/10} {0.5/fclk + 5n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk6 clk_step6 clk_step7 pulse(0 {vdd/10} {0.5/fclk + 6n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk7 clk_step7 clk_step8 pulse(0 {vdd/10} {0.5/fclk + 7n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk8 clk_step8 clk_step9 pulse(0 {vdd/10} {0.5/fclk + 8n} 1n 1n {0.5/fclk - 1n} {1/fclk})
+Vclk9 clk_step9 0 pulse(0 {vdd/10} {0.5/fclk + 9n} 1n 1n {0.5/fclk - 1n} {1/fclk})
 Rclk clk_src clk_pin 1k
 
 * digital inputs through 10 kOhm, rst_n released before the first clock edge

@@ -2,15 +2,10 @@ Whole-circuit runs: transients stop at the iref node
 ====================================================
 
 Symptom
-  Some whole-circuit transients stop with "timestep too small, trouble with node iref_src", always at a clock edge. In the sign-off run of the first circuit the low-range gain runs stopped at the typical corner at 7.93 ms (5 nA) and 8.05 ms (10 nA), a few clocks short of their records, and at the slow corner at 0.55 ms (10 nA). The 100 nA high-range run stopped at the slow corner at 0.23 ms. The 2 nA run, the start-up runs at all three corners, and the gain runs at the fast corner went through, as did the high-range runs at the typical corner.
+  Some whole-circuit transients stop with "timestep too small, trouble with node iref_src", always at a clock edge or at the comparator's trip. In the sign-off run of the first circuit the low-range gain runs stopped at the typical corner at 7.93 ms (5 nA) and 8.05 ms (10 nA), and at the slow corner at 0.55 ms (10 nA). The 100 nA high-range run stopped at the slow corner at 0.23 ms. With the logic trimmed to fewer buffers, the slow low-range 10 nA run stopped at 130 us (the rising edge of clock 7) every time it was run with a largest step of T/80.
 
 Cause
-  Not found yet. The node named is the bench side of the iref pin, but scratch runs at the slow corner (low range, 10 nA, 40 clocks, the sign-off tolerances) point at the discharge mirror instead:
-
-  - The run stops at a rising clock edge that ends a packet, when pair A moves unit 1 from ``integ`` back to ``vdump`` (0.55 ms in the plain run).
-  - A plain cascoded diode on iref with an ideal vcn, in place of the follower distributor, stops at the same 0.55 ms, so the follower loop is not the cause.
-  - A behavioural discharge mirror (two switched current sources) runs all 40 clocks.
-  - An ideal comparator, ``rshunt=1e12``, pair-A switches of W = 0.5 um, 20 fF more on the pair-A node, or 2 fF on each node of the unit-1 stack only move the stop (0.31 to 0.63 ms).
+  The node named is only the first node in netlist order that holds a NaN. The kit's MOS models are PSP103 compiled to OSDI, and ngspice evaluates OSDI devices at the previous Newton iterate, also on the first iteration after a rejected step. When one Newton solve diverges through a regenerative event (the flip-flops just after a clock edge, or the comparator's decision pair), the iterate that it leaves is NaN, every retry evaluates the transistors at NaN, and the step is cut until it falls below the minimum. PSP103 has no voltage limiting, so nothing bounds the diverging update. Which event diverges depends on the whole history of time steps, so the same circuit stops or runs through with a small change of largest step, tolerance or load.
 
 Fix
-  Open. The rows that need these runs stand in ``signoff/pending`` with the figures of the corners that ran. The next step is the switch-off of pair A: the gap between steer_a falling and steer_a_b rising, in which the pair-A node and the unit-1 stack collapse, and a make-before-break drive for it.
+  The decks use ``reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1`` with trapezoidal integration, a largest step of T/80 and clock edges split into ten 1 ns segments, whose breakpoints keep the first step of every edge small. A single linear edge (PULSE) stopped the trimmed circuit within 2 to 11 clocks at the slow corner, where the split edge ran through. Because a stop can still come at any edge, the whole-circuit command (``imara.whole``) simulates a stopped point again with a largest step of T/100 and then T/125, and prints a note for every stop and every retry. A run that stops three times fails.
