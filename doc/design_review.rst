@@ -102,3 +102,78 @@ A second reading of the plan found three more cases.
      - moderate
      - The counter captures ``dis``, ``rng`` and ``rst_q_n`` on the falling edge of clk, half a period after they change, and the flow's constraints say so.
      - pending with the counter
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, and its blocks and whole-circuit runs were simulated again. These findings changed the circuit and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Whole-circuit transients stop with "timestep too small" (slow, low range, 10 nA, always at 0.55 ms) and a 400-clock run takes 27 min on one thread.
+     - serious
+     - Clock edges built from ten 1 ns steps, tolerances ``reltol=3e-4 chgtol=1e-16 trtol=1``, largest step T/80, a stopped point simulated again with T/100 and T/125, and fewer logic cells (see the design note on the transient stops).
+     - every whole-circuit bench at three corners in both ranges; the time of each run in the sign-off log
+   * - T2
+     - Unit 1 against the reference diode has sigma 1.74 %, about 5.5 % at 3 sigma in the low range, and the reference sits away from the units.
+     - serious
+     - Larger units, and the reference unit inside the discharge mirror's array.
+     - rows gain_low_mismatch, gain_high_mismatch
+   * - T3
+     - 20 seeds of whole-circuit transients in two ranges cost about 36 CPU hours.
+     - serious
+     - The mismatch rows take the ratio-setting blocks over 20 seeds, in the bench ``gain_mismatch``. The make target ``mismatch-loop`` runs the whole circuit for a few seeds outside CI.
+     - rows gain_low_mismatch, gain_high_mismatch; ``make mismatch-loop``
+   * - T4
+     - The input mirror's follower loop rings (87 % overshoot of a 5 % step at fast, 10 nA), and the bench potentiostat hides the cell's capacitance from it.
+     - moderate
+     - Compensation inside the input mirror, and a bench potentiostat of finite bandwidth.
+     - row stability_input; bench step_input
+   * - T5
+     - The bias loop is underdamped, and the en_hi edge kicks vcn, so the first high-range packet carries 1.25 pC.
+     - moderate
+     - The high-range units no longer charge their cascode gates from vcn, and the bias loop is compensated.
+     - row stability_bias; project row range_first_packet
+   * - T6
+     - ``we`` falls to 0.12 V at slow, 100 nA.
+     - moderate
+     - ``we`` raised where the input mirror allows; the datasheet states its range and the counter-electrode range it asks of a potentiostat.
+     - project row on the lowest ``we``; datasheet
+   * - T7
+     - gain_low at fast reads -2.04 % with no known cause.
+     - moderate
+     - Explained from the waves of a fast-corner run (see the design note on the fast low-range gain).
+     - row gain_low at the fast corner
+   * - T8
+     - ``make typ`` prints one line in half an hour, and ``make plots`` needs matplotlib, which the requirements did not install.
+     - minor
+     - ``make typ`` prints the simulated clock every 30 s, and matplotlib is in the requirements.
+     - the README's commands run in a fresh clone
+   * - T9
+     - Below its bandwidth a potentiostat loads ``we`` like a large capacitor, so stability_input passes an uncompensated loop.
+     - serious
+     - The row takes the worse of two loads, the fastest potentiostat that the datasheet allows and ``we`` unloaded by the cell. The compensation is inside the IP.
+     - row stability_input; bench step_input at fast, 100 nA, unloaded
+   * - T10
+     - The tolerances that keep the flip-flop states cost 28 to 34 min a run, 119 min of CI.
+     - serious
+     - Each run timed at slow in both ranges before the CPU line was fixed; faults aimed at start-up and block benches.
+     - the time of every run and of CI, in the sign-off log
+   * - T11
+     - Two decks run with the same seed give their n-th devices the same draw, which correlates the mirror and I_B errors.
+     - serious
+     - All blocks of one sample in one netlist, one seed across both currents and both ranges.
+     - rows gain_low_mismatch, gain_high_mismatch; the correlation of the block errors over 20 samples
+   * - T12
+     - Block currents alone carry none of the 400-clock record's quantisation.
+     - moderate
+     - The seed's currents drive the clock-by-clock charge stepping of the model, and the slope is taken by the record definition.
+     - rows gain_low_mismatch, gain_high_mismatch; ``make mismatch-loop``
