@@ -5,7 +5,7 @@ RANGE ?= low
 IS ?= 2n
 CONFIG := signoff/imara_pulse.toml
 
-.PHONY: typ check test signoff bench plots clean
+.PHONY: typ check test signoff bench plots crossings clean
 
 # whole circuit at the typical corner
 typ:
@@ -23,8 +23,29 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core first, then every row of the converter
+signoff: core-gds
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+
+# core layout and the netlists that lvs compares it with, under build/layout
+core-gds:
+	$(PYTHON) layout/core.py
+
+# drawn core: layout script, then DRC, LVS, extraction and the extracted bench
+.PHONY: layout core-gds
+layout: core-gds
+	signoff run signoff/core.toml
+
+# whole-circuit gain error of a few mismatch samples beside the block figure, outside CI (hours)
+SEEDS ?= 1,2,3
+.PHONY: mismatch-loop
+mismatch-loop:
+	$(PYTHON) -m imara.mismatch loop --seeds $(SEEDS)
+
+# block benches at the crossings of the ranges, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) -m imara.crossings
 
 # datasheet plots from the last sign-off run
 plots:

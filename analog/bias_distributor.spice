@@ -1,33 +1,31 @@
 * imara-pulse bias distributor
 .subckt bias_distributor iref vbn vcn vdd vss
 
-* reference diode, one discharge unit
-Xref1 ref_x vbn ref_n1 vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xref2 ref_n1 vbn ref_n2 vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xref3 ref_n2 vbn ref_n3 vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xref4 ref_n3 vbn ref_n4 vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xref5 ref_n4 vbn vss vss sg13_lv_nmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Xrefc iref vcn ref_x vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; weak inversion, low Vdsat
+* The reference unit is drawn in the discharge mirror's array, and its drain
+* is the iref node. The loop from iref through the followers, vbn and vcn and
+* back through the reference unit therefore closes through the top.
 
 * Drive vbn from a follower, not from iref. The gate tunnelling current of
-* the unit stacks (20 pA each at typ, 60 pA at fast) would otherwise come out
-* of the reference and pull every copy low by 0.5 to 2 %.
+* the eleven unit stacks (50 pA each at typ, 180 pA at fast) would otherwise
+* come out of the reference and pull every copy low by 1.4 to 5 %.
 Xfol_b vcn iref vbn vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; narrow, runs at low Vds
 
 * Stack the vcn follower on top of the vbn follower. Both share one gate and
 * one current, so vcn - vbn is the Vgs difference of the pair (about 0.1 V),
-* which holds the top of every unit stack at 0.21 to 0.27 V over the corners.
+* which holds the top of every unit stack at 0.22 to 0.29 V over the corners.
 Xfol_c vdd iref vcn vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 32 times wider per length
 
-* follower sink, narrow copy of the unit (16 nA at typ)
-Xsink1 vbn vbn sink_n1 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xsink2 sink_n1 vbn sink_n2 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xsink3 sink_n2 vbn sink_n3 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xsink4 sink_n3 vbn sink_n4 vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xsink5 sink_n4 vbn vss vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Sink 64 to 88 nA through the followers (76 nA at typ). Only this current
+* pulls vbn down after the nine high-range stacks turn on and push it up by
+* 5 to 7 mV, and it sets the follower pole beyond the loop crossover.
+Xsink1 vbn vbn sink_n1 vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xsink2 sink_n1 vbn vss vss sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Bridge the follower with 0.6 pF. Without it the loop through vbn, which
-* carries the gates of every unit stack, rings in a limit cycle.
-Xcomp iref vbn cap_cmim w=20u l=20u
+* Hold iref with 2.4 pF and bridge it to vbn with 0.6 pF. The iref node
+* integrates the reference unit's current, and vbn carries the gates of
+* every unit stack (about 8 pF), so the loop needs a dominant pole at iref
+* for 60 degrees of phase margin.
+Xhold iref vss cap_cmim w=40u l=40u
+Xbridge iref vbn cap_cmim w=20u l=20u
 
 .ends bias_distributor

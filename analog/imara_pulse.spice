@@ -6,7 +6,7 @@
 Xmirror we integ vdd vss input_mirror
 Xcap integ vss integ_cap
 Xbias iref vbn vcn vdd vss bias_distributor
-Xdischarge integ vdump dis steer_a_b steer_b steer_b_b vbn vcn rng vdd vss discharge_mirror
+Xdischarge integ vdump dis steer_a_b steer_b steer_b_b vbn vcn rng vdd vss iref discharge_mirror
 Xcomparator integ vref decision vbn rng vdd vss comparator
 
 * clock buffer
@@ -25,15 +25,15 @@ Xrange rng clk_int range_hi rst_q_n vdd vss sg13g2_dfrbpq_1
 Xdecide dis steer_a_b clk_int decision rst_q_n vdd vss sg13g2_dfrbp_1
 
 * pair B, on in the high range
-Xsteer_b steer_b dis rng vdd vss sg13g2_and2_1
 Xsteer_b_b steer_b_b dis rng vdd vss sg13g2_nand2_1
+Xsteer_b steer_b steer_b_b vdd vss sg13g2_inv_1
 
 * return-to-zero pulse, q and not clk
 Xpulse pulse steer_a_b clk_int vdd vss sg13g2_nor2_1
 
 * estimated wire loads
 Cw_integ integ vss 15f
-Cw_vbn vbn vss 10f
+Cw_vbn vbn vss 15f
 Cw_vcn vcn vss 5f
 Cw_decision decision vss 5f
 Cw_clk clk_int vss 10f

@@ -24,7 +24,7 @@ Rref_out vdd iref 100G
 Vdump vdump_src 0 0.50
 Rdump vdump_src vdump 1k
 Xbias iref vbn vcn vdd 0 bias_distributor
-Xdischarge branch_out vdump vdd 0 0 vdd vbn vcn 0 vdd 0 discharge_mirror
+Xdischarge branch_out vdump vdd 0 0 vdd vbn vcn 0 vdd 0 iref discharge_mirror
 Vhold_branch branch_out 0 0.60
 Hsense_branch sense_branch 0 Vhold_branch 1
 Cw_vbn vbn 0 20f

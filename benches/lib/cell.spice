@@ -1,6 +1,6 @@
 * Three-electrode cell with bench potentiostat
 
-.subckt three_electrode_cell we is=10n
+.subckt three_electrode_cell we is=10n bandwidth=100k
 * solution and interface
 Rsol we electrode 1k
 Cdl electrode counter 1n
@@ -9,8 +9,14 @@ Rct electrode counter 10G
 * Faradaic source, trimmed so that the DC cell current is exactly is
 Ifar electrode counter dc {is - (0.6 - 101k*is)/10G}
 
-* potentiostat holds the counter side 0.6 V below the working electrode
-Epot drive 0 we 0 1
+* The potentiostat follows we through one pole and holds the counter side 0.6 V below it. Below
+* the pole the lagging counter side loads we through Cdl like a negative resistance up to about
+* 1.6 kHz, so a slower potentiostat is the harder load. The default is the slowest that the
+* datasheet allows.
+Gfollow 0 follow we 0 1u
+Rfollow follow 0 1Meg
+Cfollow follow 0 {1/(2*3.14159265*bandwidth*1Meg)}
+Epot drive 0 follow 0 1
 Vpot drive setpoint dc 0.6
 Rpot setpoint counter 100k
 .ends three_electrode_cell

@@ -1,0 +1,391 @@
+"""Gain error of one mismatch sample from block runs, stepped clock by clock by the model.
+
+python -m imara.mismatch                      under sign-off, once per corner and sample
+python -m imara.mismatch --deck F             write the block deck to F and stop
+python -m imara.mismatch loop --seeds 1,2,3   whole-circuit runs of those samples beside the block figures
+"""
+
+import argparse
+import csv
+import os
+import re
+import statistics
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bench, measure, model, run, whole
+from .waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL_MODEL = ROOT / "benches" / "lib" / "cell.spice"
+SENSORS = {"low": ("5n", "10n"), "high": ("50n", "100n")}
+AMPERES = {"5n": 5e-9, "10n": 10e-9, "50n": 50e-9, "100n": 100e-9}
+WINDOW = (0.40, 0.50, 0.60, 0.70)
+PACKETS = (2, 6, 10)
+PACKET_VOLTS = 0.50
+PERIODS = {"low": 20e-6, "high": 2e-6}
+AGREEMENT = 1e-6
+FAILED = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector|failed!?\s*$|"
+                    r"undefined parameter|unable to open|could not find")
+VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I)
+
+
+class MismatchError(RuntimeError):
+    """A block run that gives no usable figure."""
+
+
+def deck(header, netlist):
+    """One netlist for every block of the sample, so that each device keeps its own draw.
+
+    The blocks stand in the order of the top (input mirror, capacitor, bias distributor, discharge
+    mirror, comparator) and ahead of everything else that draws, so a whole-circuit deck with the
+    same seed gives these devices the same draws.
+    """
+    packet_lines = []
+    for range_name, period in PERIODS.items():
+        for number, clock in enumerate(PACKETS, start=1):
+            start, end = clock * period - 20e-9, (clock + 1) * period + 200e-9
+            packet_lines.append(f"meas tran {range_name}_packet{number} integ drawn from={start:.6g} to={end:.6g}")
+    edges = " ".join(f"{{{clock}*period}} 0 {{{clock}*period + edge}} {{vdd}} {{{clock + 1}*period}} {{vdd}} {{{clock + 1}*period + edge}} 0"
+                     for clock in PACKETS)
+    mirror_lines = []
+    for name in AMPERES:
+        mirror_lines += [f"alterparam is_sensor={name}", "reset", f"dc vmirror {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05", "let out = i(vmirror)"]
+        mirror_lines += [f"meas dc mirror_{name}_{round(volts * 1000)} find out at={volts}" for volts in WINDOW]
+    low_packets = [line for line in packet_lines if line.startswith("meas tran low")]
+    high_packets = [line for line in packet_lines if line.startswith("meas tran high")]
+    return "\n".join([
+        "* imara-pulse gain mismatch, block runs of one sample",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {CELL_MODEL}",
+        ".param is_sensor=5n iref_value=40n range_select=0 period=20u edge=100p",
+        "",
+        "* blocks in the order of the top",
+        "Xcell we three_electrode_cell is={is_sensor}",
+        "Xmirror we mirror_out vdd 0 input_mirror",
+        "Xcap integ 0 integ_cap",
+        "Xbias iref vbn vcn vdd 0 bias_distributor",
+        "Xdischarge integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi vdd 0 iref discharge_mirror",
+        "Xcomparator integ vref decision vbn en_hi vdd 0 comparator",
+        "Cw_vbn vbn 0 15f",
+        "Cw_vcn vcn 0 5f",
+        "",
+        "* bench sources: integ held for the mirror and for the packets",
+        "Vsupply vdd 0 {vdd}",
+        "Vmirror mirror_out 0 0.55",
+        f"Vpacket integ 0 {PACKET_VOLTS}",
+        "Iref_src vdd iref {iref_value}",
+        "Rref_out vdd iref 100G",
+        "Vdump_src dump_src 0 0.50",
+        "Rdump dump_src vdump 1k",
+        "Vref_src vref_src 0 0.60",
+        "Rref vref_src vref 1k",
+        "",
+        "* steering with the edges of kit cells, a packet every fourth clock",
+        f"Vdis dis_src 0 pwl(0 0 {edges})",
+        "Bsteer_a steer_a_src 0 v = v(dis_src)",
+        "Bsteer_a_b steer_a_b_src 0 v = {vdd} - v(dis_src)",
+        "Bsteer_b steer_b_src 0 v = v(dis_src) * {range_select}",
+        "Bsteer_b_b steer_b_b_src 0 v = {vdd} - v(dis_src) * {range_select}",
+        "Venable enable_src 0 {range_select * vdd}",
+        "Rsteer_a steer_a_src steer_a 1k",
+        "Rsteer_a_b steer_a_b_src steer_a_b 1k",
+        "Rsteer_b steer_b_src steer_b 1k",
+        "Rsteer_b_b steer_b_b_src steer_b_b 1k",
+        "Renable enable_src en_hi 1k",
+        ".options reltol=1e-4 abstol=1e-15 chgtol=1e-16",
+        "",
+        ".control",
+        "* mirror output current across the window at each sensor current",
+        *mirror_lines,
+        "",
+        "* low-range packets",
+        "alterparam is_sensor=5n",
+        "reset",
+        "tran 5n 240u 0 20n",
+        "let drawn = -i(vpacket)",
+        *low_packets,
+        "",
+        "* high-range packets",
+        "alterparam range_select=1",
+        "alterparam period=2u",
+        "reset",
+        "tran 1n 24u 0 4n",
+        "let drawn = -i(vpacket)",
+        *high_packets,
+        "",
+        "* the first mirror point again, to show that reset kept the draws",
+        "alterparam is_sensor=5n",
+        "alterparam range_select=0",
+        "alterparam period=20u",
+        "reset",
+        f"dc vmirror {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05",
+        "let out = i(vmirror)",
+        f"meas dc mirror_check find out at={WINDOW[0]}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def values(text):
+    """name = number lines of an ngspice log; any error line fails the run."""
+    failed = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    if failed:
+        raise MismatchError(f"ngspice reported: {failed[0][:160]}")
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def wanted(found):
+    """Every measure that the deck asks for, or an error that names the missing ones."""
+    names = [f"mirror_{name}_{round(volts * 1000)}" for name in AMPERES for volts in WINDOW]
+    names += [f"{range_name}_packet{number}" for range_name in ("low", "high") for number in range(1, len(PACKETS) + 1)]
+    names.append("mirror_check")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MismatchError(f"measures missing from the log: {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def figures(found, clocks_long=measure.RECORD_CLOCKS):
+    """Block errors and the stepped gain error of each range, in %."""
+    found = wanted(found)
+    if abs(found["mirror_check"] / found["mirror_5n_400"] - 1) > AGREEMENT:
+        raise MismatchError(f"the mirror current at 5 nA moved from {found['mirror_5n_400']:g} A to "
+                            f"{found['mirror_check']:g} A between runs, so reset drew the devices again")
+    result = {}
+    for range_name, (low, high) in SENSORS.items():
+        setting = model.RANGES[range_name]
+        packets = [found[f"{range_name}_packet{number}"] for number in range(1, len(PACKETS) + 1)]
+        if min(packets) <= 0:
+            raise MismatchError(f"{range_name}-range packets {packets} are not all positive")
+        packet = statistics.fmean(packets)
+        ideal = setting["i_discharge"] / setting["f_clock"]
+
+        # mirror current against integ voltage, one function for each record current
+        points = []
+        for name in (low, high):
+            currents = [(volts, found[f"mirror_{name}_{round(volts * 1000)}"]) for volts in WINDOW]
+            if min(current for _, current in currents) <= 0:
+                raise MismatchError(f"mirror current at {name}A is not positive: {currents}")
+            points.append((AMPERES[name], model.interpolate(currents)))
+        middle = [function(0.55) for _, function in points]
+        mirror_slope = (middle[1] - middle[0]) / (AMPERES[high] - AMPERES[low])
+
+        result[f"{range_name}_mirror_error_pct"] = (mirror_slope - 1) * 100
+        result[f"{range_name}_packet_error_pct"] = (packet / ideal - 1) * 100
+        result[f"{range_name}_packet_spread_pct"] = model.largest_error([(charge / packet - 1) * 100 for charge in packets])
+        result[f"{range_name}_error_pct"] = model.gain_error_pct(points, packet, setting["f_clock"], setting["i_discharge"],
+                                                                 clocks_long=clocks_long)
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["loop"]:
+        return loop_main(argv[1:])
+    parser = argparse.ArgumentParser(prog="python -m imara.mismatch", description=__doc__.splitlines()[0])
+    parser.add_argument("--deck", help="write the block deck here and stop")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; this command runs under signoff", file=sys.stderr)
+        return 2
+    for path in (header, netlist, CELL_MODEL):
+        if not path.is_file():
+            print(f"error: {path} is missing", file=sys.stderr)
+            return 2
+    text = deck(header, netlist)
+    if options.deck:
+        Path(options.deck).write_text(text)
+        return 0
+
+    # simulate the blocks of this sample
+    sample = os.environ.get("SIGNOFF_SEED") or "nominal"
+    print(f"sample {sample}: simulating the input mirror, bias distributor and discharge mirror in {folder}", flush=True)
+    (folder / "blocks.sp").write_text(text)
+    started = time.monotonic()
+    with open(folder / "blocks.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    log_text = (folder / "blocks.log").read_text(errors="replace")
+    if status != 0:
+        print(f"error: ngspice exited with {status}, see {folder / 'blocks.log'}", file=sys.stderr)
+        return 1
+
+    # step the record of each range from the sample's currents
+    try:
+        result = figures(values(log_text))
+    except (MismatchError, model.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"sample {sample}: blocks simulated in {time.monotonic() - started:.1f} s, records stepped", flush=True)
+    for name, value in result.items():
+        print(f"{name} = {value:.5f}")
+    return 0
+
+
+# Whole-circuit check of the block method, outside CI
+KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BLOCKS = ("input_mirror", "integ_cap", "bias_distributor", "discharge_mirror", "comparator")
+# The kit draws in netlist order, so devices that come after the input mirror and the capacitor show
+# that everything ahead of them drew alike.
+PROBES = ("xdischarge.xdum_l.nsg13_lv_nmos", "xdischarge.xrefs1.nsg13_lv_nmos", "xdischarge.xu1s9.nsg13_lv_nmos",
+          "xdischarge.xu3s9.nsg13_lv_nmos", "xcomparator.xmin_p.nsg13_lv_nmos")
+# One clock more or less over a record moves the slope by about 3 / record_clocks, so 0.8 points at 400 clocks.
+TOLERANCE_CLOCKS = 320
+DECKS = {"low": ROOT / "benches" / "gain_low.sp", "high": ROOT / "benches" / "gain_high.sp"}
+
+
+def typical_header(seed):
+    """The typical corner with the kit's mismatch sections and one seed, as sign-off writes it."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_MODELS
+    if not folder.is_dir():
+        raise MismatchError(f"{folder}: the kit's models are missing (set PDK_ROOT)")
+    sections = [("MOSlv", "mos_tt_mismatch"), ("MOShv", "mos_tt_mismatch"), ("RES", "res_typ_mismatch"),
+                ("CAP", "cap_typ_mismatch"), ("HBT", "hbt_typ_mismatch"), ("DIO", "dio_tt")]
+    lines = [f"* typ sample {seed}"] + [f".lib {folder}/corner{name}.lib {section}" for name, section in sections]
+    return "\n".join(lines + [f".option seed={seed}", ".temp 27", ".param vdd=1.2", ""])
+
+
+def probe_deck(text, prefix):
+    """A deck that stops after its operating point and prints the threshold draws of a few devices."""
+    body = text[:text.index(".control")]
+    prints = "".join(f"print @n.{prefix}{name}[delvto]\n" for name in PROBES)
+    return f"{body}.control\nop\n{prints}.endc\n.end\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder and return its log, or raise with the first error line."""
+    (folder / f"{name}.sp").write_text(text)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
+    with open(folder / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if status != 0:
+        raise MismatchError(f"{folder / name}.sp: ngspice exited with {status}")
+    values(text)
+    return text
+
+
+def draws(text):
+    found = re.findall(r"(?m)^@n\.(?:xdut\.)?(\S+)\[delvto\] = (\S+)$", text)
+    if len(found) != len(PROBES):
+        raise MismatchError(f"{len(found)} of {len(PROBES)} probe draws printed")
+    return dict(found)
+
+
+def whole_error(folder, range_name, clocks_long):
+    """Gain error of the whole circuit from its two wave files, by the record definition."""
+    setting = model.RANGES[range_name]
+    points = []
+    for name in SENSORS[range_name]:
+        wave, time_points, clocks = bench.load_run(folder / f"wave_{name}.txt", 1.2, setting["f_clock"])
+        pulses = measure.crossings(time_points, wave["v(pulse)"], 0.6)
+        points.append((AMPERES[name], measure.record(pulses, clocks, clocks_long).frequency))
+    return measure.gain_error_pct(points, setting["f_clock"], setting["i_discharge"])
+
+
+def loop_seed(seed, ranges, clocks_long, out, pool):
+    """Block figures and whole-circuit figures of one sample, with the same device draws."""
+    folder = out / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    run.spiceinit(folder)
+    (folder / "header.spice").write_text(typical_header(seed))
+    cells = [f".include {ROOT / 'analog' / f'{block}.spice'}" for block in BLOCKS]
+    cells.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / KIT_CELLS}")
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+
+    # check that both netlists give the blocks the same draws
+    blocks_text = deck(header, netlist)
+    wholes = {name: whole.signoff_deck(DECKS[name], header, netlist) for name in ranges}
+    block_draws = draws(simulate(folder, "draws_blocks", probe_deck(blocks_text, "")))
+    for name, text in wholes.items():
+        if draws(simulate(folder, f"draws_{name}", probe_deck(text, "xdut."))) != block_draws:
+            raise MismatchError(f"seed {seed}: the {name}-range whole circuit draws its devices differently from the block deck")
+    print(f"seed {seed}: block and whole-circuit netlists give the same draws", flush=True)
+
+    # block method
+    block = figures(values(simulate(folder, "blocks", blocks_text)), clocks_long)
+    print(f"seed {seed}: block figures " + ", ".join(f"{name} {block[name + '_error_pct']:+.3f} %" for name in ranges), flush=True)
+
+    # whole circuit, one transient a current
+    jobs = {}
+    for name in ranges:
+        text = re.sub(r"(?m)^(\.param .*?\bclocks=)\d+", lambda match: f"{match[1]}{clocks_long + 12}", wholes[name], count=1)
+        for current in SENSORS[name]:
+            jobs[(name, current)] = pool.submit(simulate, folder, f"whole_{current}", whole.point_deck(text, current, current))
+    rows = []
+    for name in ranges:
+        for current in SENSORS[name]:
+            jobs[(name, current)].result()
+        loop = whole_error(folder, name, clocks_long)
+        difference = loop - block[f"{name}_error_pct"]
+        tolerance = TOLERANCE_CLOCKS / clocks_long
+        rows.append({"seed": seed, "range": name, "record_clocks": clocks_long, "block_error_pct": f"{block[name + '_error_pct']:.4f}",
+                     "whole_error_pct": f"{loop:.4f}", "difference_pp": f"{difference:+.4f}", "tolerance_pp": f"{tolerance:.3f}",
+                     "verdict": "agrees" if abs(difference) <= tolerance else "differs"})
+        print(f"seed {seed}, {name} range: whole circuit {loop:+.3f} %, block method {block[name + '_error_pct']:+.3f} %, "
+              f"difference {difference:+.3f} points, tolerance {tolerance:.2f} ({rows[-1]['verdict']})", flush=True)
+    return rows
+
+
+def loop_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m imara.mismatch loop",
+                                     description="whole-circuit gain error of a few samples beside the block figure")
+    parser.add_argument("--seeds", default="1,2,3", help="samples, comma separated, as sign-off numbers them")
+    parser.add_argument("--ranges", default="low,high")
+    parser.add_argument("--record", type=int, default=measure.RECORD_CLOCKS, help="record length in clocks")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs side by side")
+    parser.add_argument("--out", default=str(ROOT / "build" / "mismatch_loop"))
+    options = parser.parse_args(argv)
+    try:
+        seeds = [int(word) for word in options.seeds.split(",") if word.strip()]
+    except ValueError:
+        parser.error(f"--seeds {options.seeds!r} is not a list of whole numbers")
+    ranges = [word.strip() for word in options.ranges.split(",") if word.strip()]
+    if not seeds or any(seed < 1 for seed in seeds):
+        parser.error("--seeds needs sample numbers of 1 or more")
+    if not ranges or any(name not in SENSORS for name in ranges):
+        parser.error(f"--ranges takes low and high, not {options.ranges!r}")
+    if options.record < 20 or options.jobs < 1:
+        parser.error("--record needs at least 20 clocks and --jobs at least 1")
+
+    # run the seeds, and record every one, failed ones too
+    out = Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    rows, failures = [], []
+    print(f"whole-circuit mismatch check of seeds {seeds}, {', '.join(ranges)} range, {options.record}-clock records, in {out}", flush=True)
+    with ThreadPoolExecutor(options.jobs) as pool:
+        for seed in seeds:
+            try:
+                rows += loop_seed(seed, ranges, options.record, out, pool)
+            except (MismatchError, model.ModelError, measure.MeasureError, WaveformError) as error:
+                failures.append(f"seed {seed}: {error}")
+                rows.append({"seed": seed, "range": ",".join(ranges), "record_clocks": options.record, "verdict": f"failed: {error}"})
+                print(f"error: seed {seed}: {error}", file=sys.stderr, flush=True)
+    with open(out / "results.csv", "w", newline="") as table:
+        writer = csv.DictWriter(table, ["seed", "range", "record_clocks", "block_error_pct", "whole_error_pct", "difference_pp",
+                                        "tolerance_pp", "verdict"])
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"results in {out / 'results.csv'}")
+    differing = [row for row in rows if row["verdict"] != "agrees"]
+    return 1 if failures or differing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
