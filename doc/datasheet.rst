@@ -7,7 +7,7 @@ imara-pulse converts the working-electrode current of an amperometric cell into 
 
 and does not depend on the capacitor. I_B runs all the time. Between packets it is drawn from ``vdump``, so each unit of the discharge mirror stays at one operating point.
 
-Every figure in this datasheet comes from the schematic, with estimated wire loads and junction areas, simulated by ngspice 45 through the sign-off benches named beside it. No layout is drawn yet, so no figure is extracted and no area is given.
+Every figure in this datasheet names its source and the run that made it. The converter's rows come from the schematic, with estimated wire loads and junction areas, simulated by ngspice 45 through the sign-off benches named beside them. The drawn core (input mirror, discharge mirror and integration capacitor) is signed off on its own from the extracted layout, and its figures say so.
 
 Operating conditions
 --------------------
@@ -31,6 +31,8 @@ Operating conditions
      - 40 nA, from a source of 100 GOhm or more
    * - Clock
      - 50 kHz (low range) or 500 kHz (high range)
+   * - Potentiostat on the cell
+     - bandwidth of 100 kHz or more, cell held 0.6 V from ``we``
 
 Ranges
 ------
@@ -235,7 +237,27 @@ Application notes
 - Hold rst_n low while clk is stopped. Charge that the sensor delivers while the loop is held is not counted.
 - range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The first gate of a counter after a range change or a reset mixes states and must be discarded.
 - ``dis``, ``rng`` and ``rst_q_n`` change a few hundred picoseconds after the rising clock edge. A counter on the same clock must capture them on the falling edge.
-- ``we`` sits one or two gate-source voltages below vdd and moves with I_S (see the block figures), so the potentiostat must drive the counter electrode over that range.
+- The input loop is compensated for a potentiostat of 100 kHz bandwidth or more, and for ``we`` driven by a current source alone. A slower potentiostat loads ``we`` through the cell's double layer like a negative resistance below about 1.6 kHz and lowers the phase margin (37 degrees at 30 kHz, fast corner, block run of the stability bench).
+- ``we`` moves with I_S, corner and supply. The potentiostat must drive the counter side of the cell 0.6 V below it, which needs a negative rail at the slow corner:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - ``we``, 0.5 to 100 nA
+       - Counter side
+     * - typ
+       - 0.38 to 0.78 V
+       - -0.22 to +0.18 V
+     * - slow
+       - 0.14 to 0.52 V
+       - -0.46 to -0.08 V
+     * - fast
+       - 0.65 to 1.09 V
+       - +0.05 to +0.49 V
+
+  These come from the bench we_level on the schematic, with ``integ`` at 0.35 and 0.75 V. The project's row we_level_min holds ``we`` at 0.10 V or more.
+- After a 5 % step of I_S the input settles to 1 % in about 50 us (bench step_input, schematic, 100 nA, ``we`` unloaded by the cell, overshoot 2 to 4 % over the corners).
 - The iref pin sits at about 0.58 V at typical and 0.70 V at slow, which sets the compliance the chip's bias generator needs.
 
 Open points

@@ -114,7 +114,7 @@ def deck(header, netlist):
         "alterparam range_select=1",
         "alterparam period=2u",
         "reset",
-        "tran 1n 24u 0 4n",
+        "tran 1n 24u 0 10n",
         "let drawn = -i(vpacket)",
         *high_packets,
         "",
