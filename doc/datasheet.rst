@@ -89,147 +89,137 @@ Characteristics
      - typ
    * - f_out error, low range, 10 nA
      - within ±5 %
-     - stopped
-     - stopped
+     - 0.00 %
+     - 0.00 %
      - 0.00 %
      - gain_low
    * - f_out error, high range, 100 nA
      - within ±5 %
      - 0.00 %
-     - stopped
+     - 0.00 %
      - 0.00 %
      - gain_high
    * - Gain error, 5 to 10 nA
      - within ±3 %
-     - stopped
-     - stopped
-     - -2.04 %
+     - 0.00 %
+     - 0.00 %
+     - -0.25 %
      - gain_low
    * - Gain error, 50 to 100 nA
      - within ±3 %
-     - 0.00 %
-     - stopped
+     - -0.25 %
+     - -0.25 %
      - -0.25 %
      - gain_high
+   * - Gain error, low range, 3 sigma mismatch, 20 seeds
+     - within ±4 %
+     - -3.45 to +3.45 %
+     -
+     -
+     - gain_mismatch
+   * - Gain error, high range, 3 sigma mismatch, 20 seeds
+     - within ±4 %
+     - -1.34 to +1.56 %
+     -
+     -
+     - gain_mismatch
    * - Window margin, low range
      - at least 0 mV
-     - stopped
-     - stopped
-     - 62.2 mV
+     - 88.1 mV
+     - 116.2 mV
+     - 61.7 mV
      - gain_low
    * - Window margin, high range
      - at least 0 mV
-     - 81.8 mV
-     - stopped
-     - 60.9 mV
+     - 84.5 mV
+     - 94.5 mV
+     - 65.2 mV
      - gain_high
    * - Start-up, clocks to the first settled pulse
      - at most 50
-     - 37
-     - 35
-     - 36
+     - 34
+     - 29
+     - 34
      - startup
+   * - Phase margin, input loop
+     - at least 45 deg
+     - 61.2 deg
+     - 63.7 deg
+     - 58.1 deg
+     - stability
+   * - Phase margin, bias loop
+     - at least 45 deg
+     - 74.0 deg
+     - 74.4 deg
+     - 73.6 deg
+     - stability
    * - Zero-point leakage, 70 C
      - at most 100 pA
      -
      -
-     - 43.2 pA
+     - 33.3 pA
      - leak
+   * - Zero-point leakage of the drawn core, extracted
+     - at most 100 pA
+     -
+     -
+     - 27.2 pA
+     - core_leak
    * - Input-referred noise, 1 Hz to 1 kHz, 10 nA
      - at most 10 pA rms
-     - 6.69 pA rms
-     - 6.59 pA rms
+     - 6.61 pA rms
+     - 6.60 pA rms
      -
      - noise
+   * - Power, low range, 10 nA
+     - at most 0.5 uW
+     - 0.299 uW
+     -
+     -
+     - gain_low
    * - Power, high range, 100 nA
      - at most 3 uW
-     - 1.018 uW
+     - 1.156 uW
      -
      -
      - gain_high
-   * - Power, low range, 2 nA
-     -
-     - 0.199 uW
-     -
-     -
-     - typ
+   * - Clocks without a pulse edge at I_S = 2 I_B
+     - 0
+     - 0
+     - 0
+     - 0
+     - overload
+   * - Lowest ``we``
+     - at least 0.10 V
+     - 0.380 V
+     - 0.142 V
+     - 0.648 V
+     - we_level
+   * - First high-range packet after a range change
+     - within ±1 %
+     - +2.07 %
+     - +0.61 %
+     - +3.06 %
+     - range_change
 
-Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. "Stopped" marks a transient that ngspice ended with "timestep too small" before its record was complete. Every figure comes from the schematic in the CI run of 2026-12-24. The mismatch rows were not simulated, and the noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded.
+Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from the in-session CI run of 2026-12-24 on commit 43a98b5, from the schematic with estimated wire loads, except the drawn core's leakage, which comes from its extracted layout. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The first high-range packet misses its limit at typ and fast (see Open points). The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
 
-Block figures
--------------
-
-These come from the block benches that were run while the blocks were sized, at each corner. They are schematic figures from scratch decks, not from the sign-off configuration.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Figure
-     - typ
-     - slow
-     - fast
-   * - input mirror
-     - I_out / I_S, 2 to 100 nA, out 0.35 to 0.75 V
-     - 0.9998 to 1.0003
-     - 0.9994 to 1.0000
-     - 0.9999 to 1.0027
-   * - input mirror
-     - I_out / I_S at 0.5 nA
-     - 1.0005 to 1.0012
-     - 0.9998 to 1.0001
-     - 1.0093 to 1.0136
-   * - input mirror
-     - ``we`` at 0.5 / 10 / 100 nA
-     - 0.78 / 0.58 / 0.36 V
-     - 0.51 / 0.33 / 0.12 V
-     - 1.09 / 0.87 / 0.63 V
-   * - input mirror
-     - mismatch sigma of I_out / I_S, 20 seeds
-     - 0.49 % at 7.5 nA, 0.27 % at 75 nA
-     -
-     -
-   * - discharge mirror
-     - I_B / (n I_REF), integ 0.35 to 0.75 V
-     - -0.09 to +0.02 %
-     - -0.15 to -0.07 %
-     - -0.04 to +0.09 %
-   * - discharge mirror
-     - mismatch sigma of unit 1 / I_REF and of ten units / 10 I_REF, 20 seeds
-     - 1.74 %, 1.29 %
-     -
-     -
-   * - bias distributor
-     - vbn / vcn
-     - 0.348 / 0.446 V
-     - 0.402 / 0.489 V
-     - 0.289 / 0.398 V
-   * - comparator
-     - delay at 10 mV overdrive, low / high range
-     - 0.94 to 1.09 / 0.29 to 0.33 us
-     - 1.06 to 1.27 / 0.29 to 0.34 us
-     - 0.74 to 0.80 / 0.28 to 0.31 us
-   * - comparator
-     - hysteresis, low / high range
-     - 8.1 / 5.9 mV
-     - 9.6 / 6.4 mV
-     - 4.8 / 4.3 mV
-   * - comparator
-     - supply current, low / high range
-     - 40 to 54 / 160 to 218 nA
-     - 40 to 50 / 159 to 207 nA
-     - 49 to 67 / 167 to 235 nA
+Block figures from the sizing runs (scratch decks of the schematic, not sign-off runs): the input mirror's ratio is within 0.05 % (typ), 0.08 % (slow) and 0.40 % (fast, 0.5 nA) of 1 over 0.5 to 100 nA with ``integ`` anywhere in the window; I_B against n I_REF is 0.9991 to 1.0007 (low range) and 0.9980 to 0.9993 (high range) over the corners; the discharge unit's mismatch sigma is 0.87 % (30 seeds); the comparator's figures are those of the first circuit (delay at 10 mV overdrive 0.7 to 1.3 us in the low range and 0.28 to 0.34 us in the high range, hysteresis 4 to 10 mV), measured before its tail units were narrowed.
 
 Plots
 -----
 
 .. image:: plots/loop_2n.png
 
-``integ``, ``dis`` and ``pulse`` at 2 nA in the low range, typical corner (bench typ, schematic). Each packet moves ``integ`` by 0.19 V, and ``pulse`` rises in the second half of each discharge clock.
+``integ``, ``dis`` and ``pulse`` at 2 nA in the low range, typical corner (bench typ, schematic, in-session CI run of 2026-12-24). Each packet moves ``integ`` by 0.19 V, and ``pulse`` rises in the second half of each discharge clock.
 
 .. image:: plots/startup.png
 
-Start-up from a 10 us supply ramp with every node and the cell at 0 V, low range, 10 nA, typical corner (bench startup, schematic). The cell's 1 nF double layer charges through the input mirror first, so ``integ`` sits at the top rail and every clock discharges until the cell has settled.
+Start-up from a 10 us supply ramp with every node and the cell at 0 V, low range, 10 nA, typical corner (bench startup, schematic, in-session CI run of 2026-12-24). The cell's 1 nF double layer charges through the input mirror first, so ``integ`` sits at the top rail and every clock discharges until the cell has settled.
+
+.. image:: plots/core_layout.png
+
+The drawn core, as ``layout/core.py`` draws it (``layout/plot.py`` makes the picture): the discharge units with the reference unit at their centroid and dummies at both ends (bottom left), the input mirror's two stacks in an interleaved pair of rows (top left), and the MIM capacitors of the integration node and the input loop (right).
 
 Application notes
 -----------------
@@ -258,9 +248,9 @@ Application notes
 
   These come from the bench we_level on the schematic, with ``integ`` at 0.35 and 0.75 V. The project's row we_level_min holds ``we`` at 0.10 V or more.
 - After a 5 % step of I_S the input settles to 1 % in about 50 us (bench step_input, schematic, 100 nA, ``we`` unloaded by the cell, overshoot 2 to 4 % over the corners).
-- The iref pin sits at about 0.58 V at typical and 0.70 V at slow, which sets the compliance the chip's bias generator needs.
+- The iref pin sits at 0.53 to 0.77 V over the corners, which sets the compliance the chip's bias generator needs.
 
 Open points
 -----------
 
-The rows that are not met yet, and the parts not built yet, are listed in ``signoff/pending`` with their reasons. The mismatch rows are not simulated on the whole circuit, because their 40 samples of two 400-clock transients each would take longer than CI allows. The block mismatch figures above suggest about 5.5 % (low range) and 4 % (high range) at 3 sigma, so both rows would fail as the circuit stands.
+The rows that are not met yet, and the parts not built yet, are listed in ``signoff/pending`` with their reasons. The first high-range packet after a range change carries up to 3 % too much charge at the fast corner, because the range switch and pair B switch at the same clock edge. Discard the first gate after a range change. A range enable that leads pair B by one low-range clock brought the first packet within -0.6 % in a scratch run, and needs a change of the range logic.

@@ -135,18 +135,18 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
    * - T4
      - The input mirror's follower loop rings (87 % overshoot of a 5 % step at fast, 10 nA), and the bench potentiostat hides the cell's capacitance from it.
      - moderate
-     - Compensation inside the input mirror, and a bench potentiostat of finite bandwidth.
-     - row stability_input; bench step_input
+     - 7 pF of MIM from ``we`` to the mirror gate and 3 pF from ``we`` to vdd inside the input mirror, and a bench potentiostat of 100 kHz bandwidth. A 5 % step at fast, 100 nA now overshoots 4 %.
+     - row stability_input; bench step_input (run by hand)
    * - T5
      - The bias loop is underdamped, and the en_hi edge kicks vcn, so the first high-range packet carries 1.25 pC.
      - moderate
-     - The high-range units no longer charge their cascode gates from vcn, and the bias loop is compensated.
-     - row stability_bias; project row range_first_packet
+     - The kick came from the nine stacks' channel charge, not from vcn (design note on the first high-range packet). Their cascode gates stay on vcn, one switch in the middle of their stacks turns them on, and the bias loop holds iref with 2.4 pF. The first packet still reads +0.6 to +3.1 %, pending.
+     - row stability_bias; project row range_change_packet
    * - T6
      - ``we`` falls to 0.12 V at slow, 100 nA.
      - moderate
-     - ``we`` raised where the input mirror allows; the datasheet states its range and the counter-electrode range it asks of a potentiostat.
-     - project row on the lowest ``we``; datasheet
+     - ``we`` raised to 0.14 V at slow, 100 nA (follower well on ``we``); a larger rise trades against ratio error and leakage at fast. The datasheet states the range of ``we`` and of the counter side, which needs a negative rail at slow.
+     - project row we_level_min; datasheet
    * - T7
      - gain_low at fast reads -2.04 % with no known cause.
      - moderate
@@ -160,7 +160,7 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
    * - T9
      - Below its bandwidth a potentiostat loads ``we`` like a large capacitor, so stability_input passes an uncompensated loop.
      - serious
-     - The row takes the worse of two loads, the fastest potentiostat that the datasheet allows and ``we`` unloaded by the cell. The compensation is inside the IP.
+     - The row takes the worse of two loads, the cell with a potentiostat of 100 kHz and ``we`` unloaded by the cell. Below about 1.6 kHz a slower potentiostat loads ``we`` like a negative resistance, so the datasheet states 100 kHz as the least bandwidth. The compensation is inside the IP.
      - row stability_input; bench step_input at fast, 100 nA, unloaded
    * - T10
      - The tolerances that keep the flip-flop states cost 28 to 34 min a run, 119 min of CI.

@@ -8,4 +8,4 @@ Cause
   ``analog/input_mirror.spice`` and ``analog/discharge_mirror.spice`` still carry their estimated wire loads (``Cw_*``) as ideal capacitors. The core's schematic instances both blocks, and lvs refuses an ideal element in a schematic that is matched to a layout. Once the core is drawn, its wiring comes from the extraction, so the estimates are no longer needed in those blocks.
 
 Fix
-  Not applied yet. The ``Cw_*`` lines must leave the two block files, and the estimates that the whole-circuit schematic runs still need can stand beside the instances in ``analog/imara_pulse.spice``. In a scratch copy of the project with those lines removed, ``signoff run signoff/core.toml`` passed drc, lvs, pex and core_leakage (SIGNOFF PASS, the lock check aside).
+  The whole-circuit and block runs of the converter still simulate the schematic, so the estimates stay in the blocks. ``layout/core.py`` writes copies of the drawn blocks' netlists without the ``Cw_`` lines to ``build/layout/schematic/``, and ``signoff/core.toml`` matches the layout against those copies. ``signoff run signoff/core.toml`` then passed drc, lvs, pex and core_leakage.

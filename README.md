@@ -21,25 +21,34 @@ I_B never stops. When it is not steered out of `integ` it is drawn from `vdump`,
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by ngspice 45 in a whole `signoff run signoff/imara_pulse.toml` on a clean clone, the CI run of 2026-12-24. The bench and corner of each figure are named. Rows not listed are open, and `signoff/pending` says why.
+The converter's figures come from the schematic, with estimated wire loads and junction areas, simulated by ngspice 45 in a whole `signoff run signoff/imara_pulse.toml` on a clean clone of commit 43a98b5 (the in-session CI run of 2026-12-24). The core's figures come from its extracted layout in `signoff run signoff/core.toml` of the same run. Rows not listed are open, and `signoff/pending` says why.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
-| function_typ, f_out error at 2 nA, low range | within ±5 % | +0.25 % (21 pulses, 2506.3 Hz) | | | typ |
-| function_low, f_out error at 10 nA | within ±5 % | stopped | stopped | 0.00 % | gain_low |
-| function_high, f_out error at 100 nA | within ±5 % | 0.00 % | stopped | 0.00 % | gain_high |
-| gain_low, slope 5 to 10 nA | within ±3 % | stopped | stopped | -2.04 % | gain_low |
-| gain_high, slope 50 to 100 nA | within ±3 % | 0.00 % | stopped | -0.25 % | gain_high |
-| window_low, least margin to 0.35 to 0.75 V | at least 0 mV | stopped | stopped | 62.2 mV | gain_low |
-| window_high | at least 0 mV | 81.8 mV | stopped | 60.9 mV | gain_high |
-| startup, clocks to the first settled pulse | at most 50 | 37 | 35 | 36 | startup |
-| leakage, net current into integ, 0.35 to 0.75 V | at most 100 pA | | | 43.2 pA | leak |
-| noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.69 pA rms | 6.59 pA rms | | noise |
-| power_high at 100 nA | at most 3 uW | 1.018 uW | | | gain_high |
-| power_low at 10 nA | at most 0.5 uW | stopped | | (0.431 uW) | gain_low |
-| gain_low_mismatch, gain_high_mismatch | within ±4 % at 3 sigma | not simulated | | | gain_low, gain_high |
+| function_typ, f_out error at 2 nA, low range | within ±5 % | +0.25 % | | | typ |
+| function_low, f_out error at 10 nA | within ±5 % | 0.00 % | 0.00 % | 0.00 % | gain_low |
+| function_high, f_out error at 100 nA | within ±5 % | 0.00 % | 0.00 % | 0.00 % | gain_high |
+| gain_low, slope 5 to 10 nA | within ±3 % | 0.00 % | 0.00 % | -0.25 % | gain_low |
+| gain_high, slope 50 to 100 nA | within ±3 % | -0.25 % | -0.25 % | -0.25 % | gain_high |
+| gain_low_mismatch, 3 sigma over 20 seeds | within ±4 % | -3.45 to +3.45 % | | | gain_mismatch |
+| gain_high_mismatch, 3 sigma over 20 seeds | within ±4 % | -1.34 to +1.56 % | | | gain_mismatch |
+| window_low, least margin to 0.35 to 0.75 V | at least 0 mV | 88.1 mV | 116.2 mV | 61.7 mV | gain_low |
+| window_high | at least 0 mV | 84.5 mV | 94.5 mV | 65.2 mV | gain_high |
+| startup, clocks to the first settled pulse | at most 50 | 34 | 29 | 34 | startup |
+| stability_input, phase margin | at least 45 deg | 61.2 deg | 63.7 deg | 58.1 deg | stability |
+| stability_bias, phase margin | at least 45 deg | 74.0 deg | 74.4 deg | 73.6 deg | stability |
+| leakage, net current into integ, 0.35 to 0.75 V | at most 100 pA | | | 33.3 pA | leak |
+| noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.61 pA rms | 6.60 pA rms | | noise |
+| power_low at 10 nA | at most 0.5 uW | 0.299 uW | | | gain_low |
+| power_high at 100 nA | at most 3 uW | 1.156 uW | | | gain_high |
+| overload_edges (own row), clocks without a pulse edge at 2 I_B | at most 0 | 0 | 0 | 0 | overload |
+| we_level_min (own row), lowest ``we`` | at least 0.10 V | 0.380 V | 0.142 V | 0.648 V | we_level |
+| range_change_packet (own row), first high-range packet | within ±1 % | +2.07 % | +0.61 % | +3.06 % (missed) | range_change |
+| core_leakage, drawn core, extracted | at most 100 pA | | | 27.2 pA | core_leak |
 
-"Stopped" marks a transient that ngspice ended with "timestep too small" before its record was complete (the design note "Whole-circuit runs: transients stop at the iref node"). The fast-corner gain_low figures come from the waves of that sign-off run, measured by the corrected synchronous check; the run itself refused them with a check that was too strict about the clock edge. The power in brackets is at a corner that the row does not judge. The stretch rows read 43.2 pA against 30 pA (leakage) and 6.69 pA rms against 5 pA rms (noise), both missed. The runs are those of the CI run of 2026-12-24, in which the MOS count of the IP was 292 and one 425-clock transient took 57 minutes with twelve other runs sharing eight cores.
+The stretch rows read 33.3 pA against 30 pA (leakage) and 6.61 pA rms against 5 pA rms (noise), both missed. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core passes DRC with zero errors in the kit's decks and matches its schematic in LVS, and its area is 25,715 um² (228.9 by 112.4 um).
+
+In that run each 400-clock whole-circuit transient took 41 to 49 min of wall time with 14 to 17 simulations sharing eight cores, none stopped, and the spec check took 55 min of the 66-min run. Scratch runs of 412 clocks at slow and fast with eight simulations side by side took 15 to 19 min on one thread, above the plan's 10 min (`signoff/pending`, row run_time). The IP holds 282 MOS: input mirror 22, bias distributor 4, discharge mirror 117, comparator 23, kit logic 116.
 
 ## Quick start
 
@@ -50,16 +59,27 @@ python3 -m pip install -r requirements.txt
 make typ RANGE=low IS=2n
 ```
 
-`make typ` simulates the whole circuit at the typical corner and prints the pulse count of the 400-clock record and the output frequency against f_CLK I_S / I_B. A run takes about half an hour, because the strict time-step control below puts a few hundred time points on every clock edge. `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2. `make plots` redraws the datasheet plots from the last sign-off run. The test command is `make check`, which runs the measurement tests (pytest) and then `signoff run signoff/imara_pulse.toml`. CI runs `.ci/run`, which installs the packages and calls `make check`.
+`make typ` simulates the whole circuit at the typical corner, prints the simulated clock every 30 s, and ends with the pulse count of the 400-clock record, the output frequency and its error against f_CLK I_S / I_B. A run takes about 15 minutes on one thread. `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2.
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+| command | what it does |
+|---|---|
+| `make check` | the test command: the measurement and model tests (pytest), then the drawn core and `signoff run` on both configurations in `signoff/` |
+| `make layout` | draws the core with `layout/core.py`, then runs DRC, LVS, the extraction and the extracted core's leakage bench through `signoff run signoff/core.toml` |
+| `make bench BENCH=leak CORNER=fast` | one sign-off bench at one corner |
+| `make crossings` | each block bench at the crossings of the ranges, recorded in `doc/crossings.rst` |
+| `make mismatch-loop SEEDS=1,2,3` | whole-circuit gain error of a few mismatch samples beside the block method's figure, outside CI (hours) |
+| `make plots` | redraws the datasheet plots from the last sign-off run |
+
+CI runs `.ci/run`, which installs the packages and calls `make check`.
+
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Python 3.11 with pytest and matplotlib, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
-| we | analog | vdd - 0.2 to vdd - 1 V | working-electrode current input, I_S flows out of the pin into the cell |
-| iref | analog | 40 nA into the pin, about 0.45 to 0.7 V | reference current from the chip's bias generator |
+| we | analog | 0.14 V (slow, 100 nA) to 1.09 V (fast, 0.5 nA), see the datasheet | working-electrode current input, I_S flows out of the pin into the cell; compensated for a potentiostat of 100 kHz or more |
+| iref | analog | 40 nA into the pin, about 0.53 to 0.77 V | reference current from the chip's bias generator |
 | vref | analog | 0.60 V | comparator threshold |
 | vdump | analog | 0.50 V | dump node of the discharge steering, sources I_B (1 - d) |
 | clk | digital in | 50 or 500 kHz | conversion clock |
@@ -74,15 +94,16 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 ## Simulation notes
 
-The whole-circuit benches use trapezoidal integration with `reltol=1e-4 abstol=1e-15 chgtol=1e-18 trtol=1`. With the default tolerances the truncation-error control ignores the femtofarad internal nodes of the kit flip-flops, ngspice takes steps of microseconds across their transitions, and Newton iteration then settles the latches in the wrong state (the design note "Whole-circuit runs: flip-flop state lost with default tolerances" in doc/notes). The strict tolerances put a few hundred time points on every clock edge, which sets the run time, and the measurement code refuses any run in which `dis` changes between clock edges.
+The whole-circuit benches use trapezoidal integration with `reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1` and a largest step of 1/80 of the clock period. The clock's 10 ns edges are built from ten 1 ns steps, whose corners keep the time step small while the kit flip-flops switch. With looser tolerances the truncation-error control steps across the femtofarad nodes of the flip-flops and Newton iteration settles a latch in the wrong state, and the measurement code refuses any run in which `dis` changes between clock edges (design note "Whole-circuit runs: flip-flop state lost with default tolerances"). A Newton solve that diverges through a flip-flop or the comparator's decision leaves a NaN that the kit's OSDI models never recover from, so ngspice stops with "timestep too small". The whole-circuit command `imara.whole` then simulates that point again with a largest step of T/100 and T/125, and prints a note for each stop (design note "Whole-circuit runs: transients stop at the iref node").
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
-| analog/ | one subcircuit a block, and the top `imara_pulse.spice` |
+| analog/ | one subcircuit a block, the drawn core `core.spice` and the top `imara_pulse.spice` |
+| layout/ | the core's drawing script and its picture |
 | benches/ | ngspice decks, and bench-only models in `lib/` |
 | imara/ | measurement code and the whole-circuit runners |
 | tests/ | pytest, with `cases/` and `faults/` |
-| signoff/ | the configuration, the locked limits copy and `pending` |
-| doc/ | design review table, datasheet and design-failure notes |
+| signoff/ | the configurations, the locked limits copies and `pending` |
+| doc/ | design review table, datasheet, crossings record and design-failure notes |
