@@ -111,10 +111,10 @@ def main(argv=None):
         print(f"error: {missing} is not set; this command runs under signoff", file=sys.stderr)
         return 2
 
-    # Refuse mismatch samples: one costs two 400-clock transients (about an hour of CPU), and the
-    # 40 samples of the two gain rows would not fit in CI's time.
+    # Refuse mismatch samples: one costs two 400-clock transients (over half an hour of CPU). The
+    # mismatch rows take block runs in the bench gain_mismatch instead.
     if "_mismatch" in header.read_text():
-        print("error: whole-circuit mismatch samples are not simulated; see the gain_*_mismatch rows in signoff/pending",
+        print("error: whole-circuit mismatch samples are not simulated; the mismatch rows use the bench gain_mismatch",
               file=sys.stderr)
         return 3
 
