@@ -37,10 +37,15 @@ core-gds:
 layout: core-gds
 	signoff run signoff/core.toml
 
+# extracted core, for runs outside sign-off
+.PHONY: core-extract
+core-extract: core-gds
+	signoff extract signoff/core.toml core
+
 # whole-circuit gain error of a few mismatch samples beside the block figure, outside CI (hours)
 SEEDS ?= 1,2,3
 .PHONY: mismatch-loop
-mismatch-loop:
+mismatch-loop: core-extract
 	$(PYTHON) -m imara.mismatch loop --seeds $(SEEDS)
 
 # block benches at the crossings of the ranges, recorded in doc/crossings.rst

@@ -2,11 +2,10 @@
 
 .subckt imara_pulse we iref vref vdump clk range_hi rst_n pulse dis rng rst_q_n vdd vss
 
-* analog loop
-Xmirror we integ vdd vss input_mirror
-Xcap integ vss integ_cap
+* analog loop: the drawn core holds the input mirror, the discharge mirror with its reference
+* unit and the integration capacitor
+Xcore we integ vdump dis steer_a_b steer_b steer_b_b vbn vcn rng iref vdd vss core
 Xbias iref vbn vcn vdd vss bias_distributor
-Xdischarge integ vdump dis steer_a_b steer_b steer_b_b vbn vcn rng vdd vss iref discharge_mirror
 Xcomparator integ vref decision vbn rng vdd vss comparator
 
 * clock buffer
@@ -24,8 +23,12 @@ Xrange rng clk_int range_hi rst_q_n vdd vss sg13g2_dfrbpq_1
 * already drive a flip-flop input and 20 fF.
 Xdecide dis steer_a_b clk_int decision rst_q_n vdd vss sg13g2_dfrbp_1
 
-* pair B, on in the high range
-Xsteer_b_b steer_b_b dis rng vdd vss sg13g2_nand2_1
+* Pair B follows the range enable by one clock: rng_b is rng delayed by one clock, so the nine
+* high-range stacks switch on one low-range clock (20 us) before pair B first steers them into
+* integ, and their push on vbn has settled by the first high-range packet. Going back to the low
+* range, rng turns pair B off at once.
+Xrange_b rng_b clk_int rng rst_q_n vdd vss sg13g2_dfrbpq_1
+Xsteer_b_b steer_b_b dis rng rng_b vdd vss sg13g2_nand3_1
 Xsteer_b steer_b steer_b_b vdd vss sg13g2_inv_1
 
 * return-to-zero pulse, q and not clk
@@ -39,6 +42,7 @@ Cw_decision decision vss 5f
 Cw_clk clk_int vss 10f
 Cw_dis dis vss 10f
 Cw_rng rng vss 15f
+Cw_rng_b rng_b vss 5f
 Cw_rst_q_n rst_q_n vss 5f
 Cw_steer_a_b steer_a_b vss 10f
 Cw_steer_b steer_b vss 5f

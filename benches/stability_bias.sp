@@ -2,6 +2,7 @@
 
 .include lib/kit_typ.spice
 .include lib/cells.spice
+.include lib/cell.spice
 
 .param vdd=1.2 iref_value=40n range_select=0
 
@@ -32,10 +33,15 @@ Renable enable_src en_hi 10k
 Vprobe iref ref_drain dc 0 ac 1
 Iprobe 0 iref dc 0 ac 0
 Xbias iref vbn vcn vdd 0 bias_distributor
-Xdischarge integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi vdd 0 ref_drain discharge_mirror
+Xcell we three_electrode_cell is=0.5n
+Xcore we integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi ref_drain vdd 0 core
 Xcomparator integ vref decision vbn en_hi vdd 0 comparator
 Cw_vbn vbn 0 15f
 Cw_vcn vcn 0 5f
+
+* Start Newton near the working point: from zero the input mirror's operating point lands with
+* we below vss.
+.nodeset v(we)={vdd-0.6} v(xcore.xmirror_gate)={vdd-0.5} v(vbn)=0.4 v(vcn)=0.5 v(iref)=0.75
 
 .control
 * low range

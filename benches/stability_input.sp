@@ -1,4 +1,4 @@
-* imara-pulse input mirror, phase margin of the loop from we to the mirror gate
+* imara-pulse input mirror, phase margin of the loop from we to the mirror gate, extracted core
 
 .include lib/kit_typ.spice
 .include lib/cells.spice
@@ -8,49 +8,69 @@
 
 Vsupply vdd 0 {vdd}
 
-* The loop is broken at we, between the input cascode that drives it and the gate drive that senses
-* it (follower gate and well, bridge). Both halves are the input mirror's own subcircuits, wired as
-* input_mirror wires them, and the closed mirror at the end checks that wiring at DC and in AC.
-* Middlebrook's double injection: a series voltage source in one run, a shunt current in the other.
+* The loop is broken at we inside the extracted core, between the input cascode that drives it and
+* the gate drive that senses it (follower gate and well, bridge). imara.stability writes core_split,
+* the core with those terminals on a port of their own, and the whole core beside it checks the
+* split at DC and in AC. Middlebrook's double injection: a series voltage source in one run, a shunt
+* current in the other.
 
 * cell with the slowest potentiostat that the datasheet allows
 Xcell_c we_c three_electrode_cell is={is_sensor}
-Xcore_c we_c gate_c copy_c out_c vdd 0 input_mirror_core
-Xdrive_c sense_c gate_c copy_c vdd input_mirror_drive
+Xcore_c we_c out_c vdump steer_a steer_a_b steer_b steer_b_b vbn_c vcn_c en_hi iref_c vdd 0 sense_c core_split
 Vsplit_c break_c we_c 0
 Vinject_c sense_c break_c dc 0 ac 1
 Iinject_c 0 break_c dc 0 ac 0
 
 * we unloaded by the cell, bias from a bench current source
 Ibias_u we_u 0 {is_sensor}
-Xcore_u we_u gate_u copy_u out_u vdd 0 input_mirror_core
-Xdrive_u sense_u gate_u copy_u vdd input_mirror_drive
+Xcore_u we_u out_u vdump steer_a steer_a_b steer_b steer_b_b vbn_u vcn_u en_hi iref_u vdd 0 sense_u core_split
 Vsplit_u break_u we_u 0
 Vinject_u sense_u break_u dc 0 ac 1
 Iinject_u 0 break_u dc 0 ac 0
 
-* closed mirror with the cell, for the wiring check
+* whole core with the cell, for the wiring check
 Xcell_r we_r three_electrode_cell is={is_sensor}
-Xmirror_r we_r out_r vdd 0 input_mirror
+Xcore_r we_r out_r vdump steer_a steer_a_b steer_b steer_b_b vbn_r vcn_r en_hi iref_r vdd 0 core
 Iprobe_r 0 we_r dc 0 ac 0
 
-* outputs held at 0.6 V through 1 kOhm, each with the integration capacitor
+* integration nodes held at 0.6 V through 1 kOhm
 Vhold_c hold_c 0 0.6
 Rhold_c hold_c out_c 1k
-Xcap_c out_c 0 integ_cap
 Vhold_u hold_u 0 0.6
 Rhold_u hold_u out_u 1k
-Xcap_u out_u 0 integ_cap
 Vhold_r hold_r 0 0.6
 Rhold_r hold_r out_r 1k
-Xcap_r out_r 0 integ_cap
+
+* Keep the discharge mirror running with both steering pairs on vdump and the range low, so that
+* I_B flows as it does between packets. Each core has its own bias distributor, because its
+* reference unit closes that loop.
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rsteer_a low steer_a 10k
+Rsteer_a_b high steer_a_b 10k
+Rsteer_b low steer_b 10k
+Rsteer_b_b high steer_b_b 10k
+Ren_hi low en_hi 10k
+Vdump_src dump_src 0 0.50
+Rdump dump_src vdump 1k
+Iref_c vdd iref_c 40n
+Rref_c vdd iref_c 100G
+Xbias_c iref_c vbn_c vcn_c vdd 0 bias_distributor
+Iref_u vdd iref_u 40n
+Rref_u vdd iref_u 100G
+Xbias_u iref_u vbn_u vcn_u vdd 0 bias_distributor
+Iref_r vdd iref_r 40n
+Rref_r vdd iref_r 100G
+Xbias_r iref_r vbn_r vcn_r vdd 0 bias_distributor
 
 * Start Newton near the working point. Without these the operating point at slow, 0.5 nA fails
-* every stepping method and lands on a state with we below vss.
-.nodeset v(we_c)=0.5 v(we_u)=0.5 v(we_r)=0.5 v(gate_c)=0.75 v(gate_u)=0.75 v(xmirror_r.gate)=0.75
-.nodeset v(xcore_c.input_drain)=1 v(xcore_u.input_drain)=1 v(xmirror_r.xcore.input_drain)=1
-.nodeset v(xcore_c.output_drain)=1 v(xcore_u.output_drain)=1 v(xmirror_r.xcore.output_drain)=1
-.nodeset v(xcore_c.cascode)=0.8 v(xcore_u.cascode)=0.8 v(xmirror_r.xcore.cascode)=0.8
+* every stepping method and lands on a state with we below vss. The inner nets carry the
+* extraction's flattened names.
+.nodeset v(we_c)=0.5 v(we_u)=0.5 v(we_r)=0.5
+.nodeset v(xcore_c.xmirror_gate)=0.75 v(xcore_u.xmirror_gate)=0.75 v(xcore_r.xmirror_gate)=0.75
+.nodeset v(xcore_c.xmirror_xcore_input_drain)=1 v(xcore_u.xmirror_xcore_input_drain)=1 v(xcore_r.xmirror_xcore_input_drain)=1
+.nodeset v(xcore_c.xmirror_xcore_output_drain)=1 v(xcore_u.xmirror_xcore_output_drain)=1 v(xcore_r.xmirror_xcore_output_drain)=1
+.nodeset v(xcore_c.xmirror_xcore_cascode)=0.8 v(xcore_u.xmirror_xcore_cascode)=0.8 v(xcore_r.xmirror_xcore_cascode)=0.8
 
 .control
 set units=degree
@@ -75,7 +95,7 @@ foreach current 0.5n 2n 5n 10n 100n
     set failed = 1
   end
   if split_mv > 0.1 or abs(ratio_c - ratio_r) > 1e-4
-    echo error: the broken loop differs from input_mirror at DC so the wiring of this deck is stale
+    echo error: the split core differs from the whole core at DC so the split or this deck is wrong
     set failed = 1
   end
 
@@ -96,7 +116,7 @@ foreach current 0.5n 2n 5n 10n 100n
   let wiring = vecmax(abs(v(break_c)/v(we_r) - 1))
   echo impedance at we split against whole: $&wiring
   if wiring > 0.02
-    echo error: the impedance at we of the broken loop differs from input_mirror by $&wiring
+    echo error: the impedance at we of the split core differs from the whole core by $&wiring
     set failed = 1
   end
 

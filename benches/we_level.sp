@@ -8,15 +8,28 @@
 
 Vsupply vdd 0 {vdd}
 Xcell we three_electrode_cell is={is_sensor}
-Xmirror we integ vdd 0 input_mirror
+Xcore we integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi iref vdd 0 core
 
-* integ held through 1 kOhm with its capacitor
+* integ held through 1 kOhm
 Vhold hold 0 {integ_level}
 Rhold hold integ 1k
-Xcap integ 0 integ_cap
+
+* discharge mirror biased, both pairs on vdump
+Iref_src vdd iref 40n
+Rref_out vdd iref 100G
+Xbias iref vbn vcn vdd 0 bias_distributor
+Vdump_src dump_src 0 0.50
+Rdump dump_src vdump 1k
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Rsteer_a low steer_a 10k
+Rsteer_a_b high steer_a_b 10k
+Rsteer_b low steer_b 10k
+Rsteer_b_b high steer_b_b 10k
+Ren_hi low en_hi 10k
 
 * start Newton near the working point, as in the stability deck
-.nodeset v(we)=0.5 v(xmirror.gate)=0.75 v(xmirror.xcore.input_drain)=1 v(xmirror.xcore.output_drain)=1 v(xmirror.xcore.cascode)=0.8
+.nodeset v(we)=0.5 v(xcore.xmirror.gate)=0.75 v(xcore.xmirror.xcore.input_drain)=1 v(xcore.xmirror.xcore.output_drain)=1 v(xcore.xmirror.xcore.cascode)=0.8
 
 .control
 set failed = 0

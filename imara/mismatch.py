@@ -28,6 +28,7 @@ PACKETS = (2, 6, 10)
 PACKET_VOLTS = 0.50
 PERIODS = {"low": 20e-6, "high": 2e-6}
 AGREEMENT = 1e-6
+MIRROR_LIMIT = 0.2
 FAILED = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector|failed!?\s*$|"
                     r"undefined parameter|unable to open|could not find")
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\b", re.I)
@@ -40,12 +41,16 @@ class MismatchError(RuntimeError):
 def deck(header, netlist):
     """One netlist for every block of the sample, so that each device keeps its own draw.
 
-    The blocks stand in the order of the top (input mirror, capacitor, bias distributor, discharge
-    mirror, comparator) and ahead of everything else that draws, so a whole-circuit deck with the
-    same seed gives these devices the same draws.
+    The blocks stand in the order of the top (drawn core, bias distributor, comparator) and ahead of
+    everything else that draws, so a whole-circuit deck with the same seed gives these devices the
+    same draws. The core's input mirror and discharge mirror share integ, so the mirror is swept with
+    both steering pairs on vdump, and the packets are taken at the least sensor current, less the
+    current that integ draws before the first packet.
     """
     packet_lines = []
     for range_name, period in PERIODS.items():
+        packet_lines.append(f"meas tran {range_name}_baseline avg total from={0.5 * period:.6g} to={1.9 * period:.6g}")
+        packet_lines.append(f"let drawn = total - {range_name}_baseline")
         for number, clock in enumerate(PACKETS, start=1):
             start, end = clock * period - 20e-9, (clock + 1) * period + 200e-9
             packet_lines.append(f"meas tran {range_name}_packet{number} integ drawn from={start:.6g} to={end:.6g}")
@@ -53,31 +58,28 @@ def deck(header, netlist):
                      for clock in PACKETS)
     mirror_lines = []
     for name in AMPERES:
-        mirror_lines += [f"alterparam is_sensor={name}", "reset", f"dc vmirror {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05", "let out = i(vmirror)"]
+        mirror_lines += [f"alterparam is_sensor={name}", "reset", f"dc vinteg {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05", "let out = i(vinteg)"]
         mirror_lines += [f"meas dc mirror_{name}_{round(volts * 1000)} find out at={volts}" for volts in WINDOW]
-    low_packets = [line for line in packet_lines if line.startswith("meas tran low")]
-    high_packets = [line for line in packet_lines if line.startswith("meas tran high")]
+    low_packets = [line for line in packet_lines if line.startswith(("meas tran low", "let drawn = total - low"))]
+    high_packets = [line for line in packet_lines if line.startswith(("meas tran high", "let drawn = total - high"))]
     return "\n".join([
         "* imara-pulse gain mismatch, block runs of one sample",
         f".include {header}",
         f".include {netlist}",
         f".include {CELL_MODEL}",
-        ".param is_sensor=5n iref_value=40n range_select=0 period=20u edge=100p",
+        f".param is_sensor=5n iref_value=40n range_select=0 period=20u edge=100p integ_level={PACKET_VOLTS}",
         "",
         "* blocks in the order of the top",
         "Xcell we three_electrode_cell is={is_sensor}",
-        "Xmirror we mirror_out vdd 0 input_mirror",
-        "Xcap integ 0 integ_cap",
+        "Xcore we integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi iref vdd 0 core",
         "Xbias iref vbn vcn vdd 0 bias_distributor",
-        "Xdischarge integ vdump steer_a steer_a_b steer_b steer_b_b vbn vcn en_hi vdd 0 iref discharge_mirror",
         "Xcomparator integ vref decision vbn en_hi vdd 0 comparator",
         "Cw_vbn vbn 0 15f",
         "Cw_vcn vcn 0 5f",
         "",
         "* bench sources: integ held for the mirror and for the packets",
         "Vsupply vdd 0 {vdd}",
-        "Vmirror mirror_out 0 0.55",
-        f"Vpacket integ 0 {PACKET_VOLTS}",
+        "Vinteg integ 0 {integ_level}",
         "Iref_src vdd iref {iref_value}",
         "Rref_out vdd iref 100G",
         "Vdump_src dump_src 0 0.50",
@@ -97,6 +99,9 @@ def deck(header, netlist):
         "Rsteer_b steer_b_src steer_b 1k",
         "Rsteer_b_b steer_b_b_src steer_b_b 1k",
         "Renable enable_src en_hi 1k",
+        "",
+        "* start Newton near the working point, where the input mirror copies I_S",
+        ".nodeset v(we)={vdd-0.6} v(xcore.xmirror_gate)={vdd-0.5} v(vbn)=0.4 v(vcn)=0.5 v(iref)=0.75",
         ".options reltol=1e-4 abstol=1e-15 chgtol=1e-16",
         "",
         ".control",
@@ -104,10 +109,10 @@ def deck(header, netlist):
         *mirror_lines,
         "",
         "* low-range packets",
-        "alterparam is_sensor=5n",
+        "alterparam is_sensor=0.5n",
         "reset",
         "tran 5n 240u 0 20n",
-        "let drawn = -i(vpacket)",
+        "let total = -i(vinteg)",
         *low_packets,
         "",
         "* high-range packets",
@@ -115,7 +120,7 @@ def deck(header, netlist):
         "alterparam period=2u",
         "reset",
         "tran 1n 24u 0 10n",
-        "let drawn = -i(vpacket)",
+        "let total = -i(vinteg)",
         *high_packets,
         "",
         "* the first mirror point again, to show that reset kept the draws",
@@ -123,8 +128,8 @@ def deck(header, netlist):
         "alterparam range_select=0",
         "alterparam period=20u",
         "reset",
-        f"dc vmirror {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05",
-        "let out = i(vmirror)",
+        f"dc vinteg {WINDOW[0] - 0.05} {WINDOW[-1] + 0.05} 0.05",
+        "let out = i(vinteg)",
         f"meas dc mirror_check find out at={WINDOW[0]}",
         ".endc",
         ".end",
@@ -132,9 +137,33 @@ def deck(header, netlist):
     ])
 
 
+STEPPING = re.compile(r"(?i)^\s*warning: (dynamic gmin|true gmin|source) stepping failed\s*$")
+RECOVERED = re.compile(r"(?i)^\s*note: transient op finished successfully\s*$")
+
+
+def recovered(lines):
+    """The log without the stepping warnings of an operating point that the transient op then found.
+
+    ngspice tries gmin and source stepping, and then the transient op; only a failure that no later
+    method mends is kept.
+    """
+    kept, pending = [], []
+    for line in lines:
+        if STEPPING.match(line):
+            pending.append(line)
+            continue
+        if RECOVERED.match(line):
+            pending = []
+        elif pending and not line.lstrip().lower().startswith(("note:", "warning:")):
+            kept += pending
+            pending = []
+        kept.append(line)
+    return kept + pending
+
+
 def values(text):
     """name = number lines of an ngspice log; any error line fails the run."""
-    failed = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    failed = [line.strip() for line in recovered(text.splitlines()) if FAILED.search(line)]
     if failed:
         raise MismatchError(f"ngspice reported: {failed[0][:160]}")
     found = {}
@@ -177,6 +206,12 @@ def figures(found, clocks_long=measure.RECORD_CLOCKS):
             currents = [(volts, found[f"mirror_{name}_{round(volts * 1000)}"]) for volts in WINDOW]
             if min(current for _, current in currents) <= 0:
                 raise MismatchError(f"mirror current at {name}A is not positive: {currents}")
+
+            # An operating point on the wrong branch (we below vss) copies I_S by far more than
+            # any mismatch can.
+            if max(abs(current / AMPERES[name] - 1) for _, current in currents) > MIRROR_LIMIT:
+                raise MismatchError(f"mirror current at {name}A is more than {MIRROR_LIMIT:.0%} from I_S: {currents}, "
+                                    f"so the operating point is wrong")
             points.append((AMPERES[name], model.interpolate(currents)))
         middle = [function(0.55) for _, function in points]
         mirror_slope = (middle[1] - middle[0]) / (AMPERES[high] - AMPERES[low])
@@ -238,11 +273,11 @@ def main(argv=None):
 # Whole-circuit check of the block method, outside CI
 KIT_MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BLOCKS = ("input_mirror", "integ_cap", "bias_distributor", "discharge_mirror", "comparator")
-# The kit draws in netlist order, so devices that come after the input mirror and the capacitor show
-# that everything ahead of them drew alike.
-PROBES = ("xdischarge.xdum_l.nsg13_lv_nmos", "xdischarge.xrefs1.nsg13_lv_nmos", "xdischarge.xu1s9.nsg13_lv_nmos",
-          "xdischarge.xu3s9.nsg13_lv_nmos", "xcomparator.xmin_p.nsg13_lv_nmos")
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+BLOCKS = ("bias_distributor", "comparator")
+# The kit draws in netlist order, so a few devices spread over the core and one in the comparator
+# show that everything ahead of them drew alike.
+COMPARATOR_PROBE = "xcomparator.xmin_p.nsg13_lv_nmos"
 # One clock more or less over a record moves the slope by about 3 / record_clocks, so 0.8 points at 400 clocks.
 TOLERANCE_CLOCKS = 320
 DECKS = {"low": ROOT / "benches" / "gain_low.sp", "high": ROOT / "benches" / "gain_high.sp"}
@@ -259,10 +294,23 @@ def typical_header(seed):
     return "\n".join(lines + [f".option seed={seed}", ".temp 27", ".param vdd=1.2", ""])
 
 
-def probe_deck(text, prefix):
+def core_probes(netlist):
+    """The first, middle and last transistor of the extracted core, as ngspice names their devices."""
+    text = Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+core\b.*?^\.ends\b", text)
+    if not body:
+        raise MismatchError(f"{netlist} holds no core subcircuit")
+    devices = re.findall(r"(?im)^(x\S+)\s.*?\b(sg13_lv_[np]mos)\b", body[0])
+    if len(devices) < 3:
+        raise MismatchError(f"{netlist}: the core holds {len(devices)} transistors")
+    chosen = (devices[0], devices[len(devices) // 2], devices[-1])
+    return tuple(f"xcore.{name.lower()}.n{model.lower()}" for name, model in chosen) + (COMPARATOR_PROBE,)
+
+
+def probe_deck(text, prefix, probes):
     """A deck that stops after its operating point and prints the threshold draws of a few devices."""
     body = text[:text.index(".control")]
-    prints = "".join(f"print @n.{prefix}{name}[delvto]\n" for name in PROBES)
+    prints = "".join(f"print @n.{prefix}{name}[delvto]\n" for name in probes)
     return f"{body}.control\nop\n{prints}.endc\n.end\n"
 
 
@@ -280,10 +328,10 @@ def simulate(folder, name, text):
     return text
 
 
-def draws(text):
+def draws(text, probes):
     found = re.findall(r"(?m)^@n\.(?:xdut\.)?(\S+)\[delvto\] = (\S+)$", text)
-    if len(found) != len(PROBES):
-        raise MismatchError(f"{len(found)} of {len(PROBES)} probe draws printed")
+    if len(found) != len(probes):
+        raise MismatchError(f"{len(found)} of {len(probes)} probe draws printed")
     return dict(found)
 
 
@@ -304,17 +352,20 @@ def loop_seed(seed, ranges, clocks_long, out, pool):
     folder.mkdir(parents=True, exist_ok=True)
     run.spiceinit(folder)
     (folder / "header.spice").write_text(typical_header(seed))
-    cells = [f".include {ROOT / 'analog' / f'{block}.spice'}" for block in BLOCKS]
+    if not EXTRACTED_CORE.is_file():
+        raise MismatchError(f"{EXTRACTED_CORE} is missing: run make core-extract first")
+    cells = [f".include {EXTRACTED_CORE}"] + [f".include {ROOT / 'analog' / f'{block}.spice'}" for block in BLOCKS]
     cells.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk')) / KIT_CELLS}")
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     header, netlist = folder / "header.spice", folder / "cells.spice"
+    probes = core_probes(EXTRACTED_CORE)
 
     # check that both netlists give the blocks the same draws
     blocks_text = deck(header, netlist)
     wholes = {name: whole.signoff_deck(DECKS[name], header, netlist) for name in ranges}
-    block_draws = draws(simulate(folder, "draws_blocks", probe_deck(blocks_text, "")))
+    block_draws = draws(simulate(folder, "draws_blocks", probe_deck(blocks_text, "", probes)), probes)
     for name, text in wholes.items():
-        if draws(simulate(folder, f"draws_{name}", probe_deck(text, "xdut."))) != block_draws:
+        if draws(simulate(folder, f"draws_{name}", probe_deck(text, "xdut.", probes)), probes) != block_draws:
             raise MismatchError(f"seed {seed}: the {name}-range whole circuit draws its devices differently from the block deck")
     print(f"seed {seed}: block and whole-circuit netlists give the same draws", flush=True)
 

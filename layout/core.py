@@ -401,7 +401,7 @@ def plan(devices, ports):
     # Gather every cascode in one row with the steering pairs, so that each steered
     # node is one short track with no spine along the array. Cascodes of one node
     # share their drain columns in pairs.
-    steering, classes, sensitive = [], {}, set()
+    steering, classes, sensitive, switching = [], {}, set(), set()
     for unit in units:
         classes.setdefault(unit.drain, []).append(unit)
     for drain in sorted(classes, key=lambda n: (classes[n][0] is not reference, len(classes[n]), n)):
@@ -415,9 +415,10 @@ def plan(devices, ports):
             orient(switch, drain)
             steering.append(switch)
             sensitive.add(drain)
+            switching.add(switch.gate)
     rest = [c for c in rest if c not in steering]
 
-    return dict(array=array, steering=steering, sensitive=sensitive, mirror=mirror_rows,
+    return dict(array=array, steering=steering, sensitive=sensitive, switching=switching, mirror=mirror_rows,
                 nmos=sorted((c for c in rest if c.kind == "nmos"), key=lambda c: c.name),
                 pmos=[c for c in rest if c.kind == "pmos" and c.bulk == supply],
                 islands=[c for c in rest if c.kind == "pmos" and c.bulk != supply],
@@ -482,7 +483,7 @@ def symmetric_ties(bands, kind, net, width):
     return out
 
 
-def size_band(band, external, guarded, sensitive):
+def size_band(band, external, guarded, sensitive, switching, ports):
     """Nets, track slots and height of a band."""
     nets = []
     for strip in band.strips:
@@ -496,7 +497,17 @@ def size_band(band, external, guarded, sensitive):
     band.slots = []
     for net in sorted((n for n in nets if n in guarded), key=lambda n: n not in sensitive):
         band.slots += [net, None]
-    band.slots += [n for n in nets if n not in guarded]
+
+    # Keep the steering gates off the tracks beside the cascode sources. A steering edge
+    # couples onto its neighbour track, and charge pushed onto a cascode source while
+    # the pair points at integ stays in the packet, while the charge of the opposite edge
+    # goes to vdump. Inner nets come first, then the driven ports, an empty track and
+    # the steering gates.
+    quiet = [n for n in nets if n not in guarded and n not in switching]
+    band.slots += [n for n in quiet if n not in ports] + [n for n in quiet if n in ports]
+    loud = [n for n in nets if n in switching and n not in guarded]
+    if loud:
+        band.slots += [None] + loud
     band.height = max(max(s.height for s in band.strips) + 500, len(band.slots) * TRACK_PITCH + 300)
 
 
@@ -530,7 +541,7 @@ def compose(canvas, floor, ports):
             for strip in band.strips:
                 if strip.tie:
                     strip.geometry(canvas)
-            size_band(band, external, guarded, floor["sensitive"])
+            size_band(band, external, guarded, floor["sensitive"], floor["switching"], ports)
         return bands
 
     array = sized([Band(row) for row in floor["array"]])

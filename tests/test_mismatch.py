@@ -50,7 +50,7 @@ def test_redrawn_devices_fail(cases):
 def test_deck_keeps_the_order_of_the_top(tmp_path):
     text = mismatch.deck(tmp_path / "header.spice", tmp_path / "cells.spice")
     order = [next(word for word in reversed(line.split()) if "=" not in word) for line in text.splitlines() if line.startswith("X")]
-    assert order == ["three_electrode_cell", "input_mirror", "integ_cap", "bias_distributor", "discharge_mirror", "comparator"]
+    assert order == ["three_electrode_cell", "core", "bias_distributor", "comparator"]
     assert text.count(".include") == 3 and f".include {tmp_path / 'cells.spice'}" in text
     assert ".param vdd" not in text
 
@@ -87,11 +87,24 @@ def test_whole_circuit_error_needs_both_runs(tmp_path):
 
 
 def test_probe_deck_prints_every_probe(tmp_path):
-    text = mismatch.probe_deck(mismatch.deck(tmp_path / "h", tmp_path / "c"), "xdut.")
-    assert text.count("[delvto]") == len(mismatch.PROBES) and "tran" not in text.split(".control")[1]
-    printed = "\n".join(f"@n.xdut.{name}[delvto] = 1.0e-03" for name in mismatch.PROBES[:-1])
+    probes = ("xcore.x0.nsg13_lv_pmos", "xcore.x5.nsg13_lv_nmos", mismatch.COMPARATOR_PROBE)
+    text = mismatch.probe_deck(mismatch.deck(tmp_path / "h", tmp_path / "c"), "xdut.", probes)
+    assert text.count("[delvto]") == len(probes) and "tran" not in text.split(".control")[1]
+    printed = "\n".join(f"@n.xdut.{name}[delvto] = 1.0e-03" for name in probes[:-1])
     with pytest.raises(mismatch.MismatchError, match="probe draws"):
-        mismatch.draws(printed)
+        mismatch.draws(printed, probes)
+
+
+def test_core_probes_spread_over_the_extraction(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* core\n.subckt core a b vdd vss\n"
+                       + "".join(f"X{k} a b vss vss sg13_lv_nmos w=1u l=1u\n" for k in range(5))
+                       + "X9 a b cap_cmim w=1u l=1u\nC0 a vss 1f\n.ends\n")
+    assert mismatch.core_probes(netlist) == ("xcore.x0.nsg13_lv_nmos", "xcore.x2.nsg13_lv_nmos", "xcore.x4.nsg13_lv_nmos",
+                                            mismatch.COMPARATOR_PROBE)
+    netlist.write_text("* no core\n.subckt other a b\n.ends\n")
+    with pytest.raises(mismatch.MismatchError, match="no core"):
+        mismatch.core_probes(netlist)
 
 
 @pytest.mark.parametrize("arguments", [["--seeds", "x"], ["--seeds", "0"], ["--ranges", "mid"], ["--record", "5"]])
@@ -99,3 +112,28 @@ def test_loop_refuses_bad_arguments(arguments, tmp_path):
     with pytest.raises(SystemExit):
         mismatch.main(["loop", "--out", str(tmp_path), *arguments])
     assert not (tmp_path / "results.csv").exists()
+
+
+STEPS = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+         "Warning: True gmin stepping failed", "Note: Starting source stepping", "Warning: source stepping failed"]
+
+
+def test_operating_point_found_by_the_transient_op_is_kept():
+    text = "\n".join(STEPS + ["Note: Transient op started", "Note: Transient op finished successfully", "mirror_5n_400 = 5.0e-09"])
+    assert mismatch.values(text) == {"mirror_5n_400": 5.0e-09}
+
+
+def test_operating_point_that_no_method_finds_fails():
+    text = "\n".join(STEPS + ["Note: Transient op started", " Reference value :  6.00000e-01", "mirror_5n_400 = 5.0e-09"])
+    with pytest.raises(mismatch.MismatchError, match="stepping failed"):
+        mismatch.values(text)
+    with pytest.raises(mismatch.MismatchError, match="stepping failed"):
+        mismatch.values("\n".join(STEPS))
+
+
+def test_mirror_far_from_its_input_is_a_wrong_operating_point(cases):
+    text = log(cases, "mismatch_ideal.log")
+    wrong = "\n".join(line.replace("5.000000e-09", "1.000000e-08", 1) if line.startswith(("mirror_5n_400", "mirror_check")) else line
+                      for line in text.splitlines())
+    with pytest.raises(mismatch.MismatchError, match="operating point is wrong"):
+        mismatch.figures(mismatch.values(wrong))

@@ -1,5 +1,6 @@
 * Cells of the whole circuit, for runs outside sign-off
 
+.include ../../analog/core.spice
 .include ../../analog/input_mirror.spice
 .include ../../analog/integ_cap.spice
 .include ../../analog/bias_distributor.spice
