@@ -7,7 +7,7 @@ imara-pulse converts the working-electrode current of an amperometric cell into 
 
 and does not depend on the capacitor. I_B runs all the time. Between packets it is drawn from ``vdump``, so each unit of the discharge mirror stays at one operating point.
 
-Every figure in this datasheet names its source and the run that made it. The converter's rows come from the schematic, with estimated wire loads and junction areas, simulated by ngspice 45 through the sign-off benches named beside them. The drawn core (input mirror, discharge mirror and integration capacitor) is signed off on its own from the extracted layout, and its figures say so.
+Every figure in this datasheet names its source and the run that made it. The converter's rows are simulated by ngspice 45 through the sign-off benches named beside them. The drawn core (input mirror, discharge mirror and integration capacitor) enters them as its extracted layout, and the other blocks as schematics with estimated wire loads and junction areas.
 
 Operating conditions
 --------------------
@@ -107,33 +107,33 @@ Characteristics
      - gain_low
    * - Gain error, 50 to 100 nA
      - within ±3 %
-     - -0.25 %
+     - 0.00 %
      - -0.25 %
      - -0.25 %
      - gain_high
    * - Gain error, low range, 3 sigma mismatch, 20 seeds
      - within ±4 %
-     - -3.45 to +3.45 %
+     - -2.99 to +2.97 %
      -
      -
      - gain_mismatch
    * - Gain error, high range, 3 sigma mismatch, 20 seeds
      - within ±4 %
-     - -1.34 to +1.56 %
+     - -1.66 to +1.76 %
      -
      -
      - gain_mismatch
    * - Window margin, low range
      - at least 0 mV
-     - 88.1 mV
-     - 116.2 mV
-     - 61.7 mV
+     - 88.5 mV
+     - 116.4 mV
+     - 63.1 mV
      - gain_low
    * - Window margin, high range
      - at least 0 mV
-     - 84.5 mV
-     - 94.5 mV
-     - 65.2 mV
+     - 89.8 mV
+     - 95.8 mV
+     - 66.4 mV
      - gain_high
    * - Start-up, clocks to the first settled pulse
      - at most 50
@@ -143,43 +143,43 @@ Characteristics
      - startup
    * - Phase margin, input loop
      - at least 45 deg
-     - 61.2 deg
-     - 63.7 deg
-     - 58.1 deg
+     - 60.8 deg
+     - 63.3 deg
+     - 57.9 deg
      - stability
    * - Phase margin, bias loop
      - at least 45 deg
-     - 74.0 deg
-     - 74.4 deg
-     - 73.6 deg
+     - 73.1 deg
+     - 73.4 deg
+     - 72.6 deg
      - stability
    * - Zero-point leakage, 70 C
      - at most 100 pA
      -
      -
-     - 33.3 pA
+     - 32.6 pA
      - leak
    * - Zero-point leakage of the drawn core, extracted
      - at most 100 pA
      -
      -
-     - 27.2 pA
+     - 27.3 pA
      - core_leak
    * - Input-referred noise, 1 Hz to 1 kHz, 10 nA
      - at most 10 pA rms
      - 6.61 pA rms
-     - 6.60 pA rms
+     - 6.61 pA rms
      -
      - noise
    * - Power, low range, 10 nA
      - at most 0.5 uW
-     - 0.299 uW
+     - 0.301 uW
      -
      -
      - gain_low
    * - Power, high range, 100 nA
      - at most 3 uW
-     - 1.156 uW
+     - 1.181 uW
      -
      -
      - gain_high
@@ -197,12 +197,12 @@ Characteristics
      - we_level
    * - First high-range packet after a range change
      - within ±1 %
-     - +2.07 %
-     - +0.61 %
-     - +3.06 %
+     - -0.47 %
+     - -0.60 %
+     - -0.34 %
      - range_change
 
-Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from the in-session CI run of 2026-12-24 on commit 43a98b5, from the schematic with estimated wire loads, except the drawn core's leakage, which comes from its extracted layout. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The first high-range packet misses its limit at typ and fast (see Open points). The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
+Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from a whole ``signoff run signoff/imara_pulse.toml`` in the work tree at commit 8e7b925 (2026-12-24), except the mismatch rows, which come from ``signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20`` after the mismatch command learned to accept an operating point that ngspice finds by source stepping. Every bench that holds the drawn core simulates its extraction; the bias distributor, the comparator and the kit logic are simulated from their netlists with estimated wire loads. The core's own leakage comes from ``signoff run signoff/core.toml``. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
 
 Block figures from the sizing runs (scratch decks of the schematic, not sign-off runs): the input mirror's ratio is within 0.05 % (typ), 0.08 % (slow) and 0.40 % (fast, 0.5 nA) of 1 over 0.5 to 100 nA with ``integ`` anywhere in the window; I_B against n I_REF is 0.9991 to 1.0007 (low range) and 0.9980 to 0.9993 (high range) over the corners; the discharge unit's mismatch sigma is 0.87 % (30 seeds); the comparator's figures are those of the first circuit (delay at 10 mV overdrive 0.7 to 1.3 us in the low range and 0.28 to 0.34 us in the high range, hysteresis 4 to 10 mV), measured before its tail units were narrowed.
 
@@ -211,11 +211,11 @@ Plots
 
 .. image:: plots/loop_2n.png
 
-``integ``, ``dis`` and ``pulse`` at 2 nA in the low range, typical corner (bench typ, schematic, in-session CI run of 2026-12-24). Each packet moves ``integ`` by 0.19 V, and ``pulse`` rises in the second half of each discharge clock.
+``integ``, ``dis`` and ``pulse`` at 2 nA in the low range, typical corner (bench typ, extracted core, sign-off run at commit 8e7b925). Each packet moves ``integ`` by 0.19 V, and ``pulse`` rises in the second half of each discharge clock.
 
 .. image:: plots/startup.png
 
-Start-up from a 10 us supply ramp with every node and the cell at 0 V, low range, 10 nA, typical corner (bench startup, schematic, in-session CI run of 2026-12-24). The cell's 1 nF double layer charges through the input mirror first, so ``integ`` sits at the top rail and every clock discharges until the cell has settled.
+Start-up from a 10 us supply ramp with every node and the cell at 0 V, low range, 10 nA, typical corner (bench startup, extracted core, sign-off run at commit 8e7b925). The cell's 1 nF double layer charges through the input mirror first, so ``integ`` sits at the top rail and every clock discharges until the cell has settled.
 
 .. image:: plots/core_layout.png
 

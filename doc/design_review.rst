@@ -140,7 +140,7 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
    * - T5
      - The bias loop is underdamped, and the en_hi edge kicks vcn, so the first high-range packet carries 1.25 pC.
      - moderate
-     - The kick came from the nine stacks' channel charge, not from vcn (design note on the first high-range packet). Their cascode gates stay on vcn, one switch in the middle of their stacks turns them on, and the bias loop holds iref with 2.4 pF. The first packet still reads +0.6 to +3.1 %, pending.
+     - The kick came from the nine stacks' channel charge, not from vcn (design note on the first high-range packet). Their cascode gates stay on vcn, one switch in the middle of their stacks turns them on, and the bias loop holds iref with 2.4 pF. A second range flip-flop turns the stacks on one clock before pair B first steers them, and the first packet reads -0.60 to -0.34 % on the extracted core.
      - row stability_bias; project row range_change_packet
    * - T6
      - ``we`` falls to 0.12 V at slow, 100 nA.

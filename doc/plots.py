@@ -61,10 +61,10 @@ def main():
     OUT.mkdir(exist_ok=True)
     print("plotting the 2 nA loop")
     loop_plot(build / "spec/typ/typ/wave_2n.txt",
-              "Low range, I_S = 2 nA, typical corner, schematic (bench typ)", OUT / "loop_2n.png")
+              "Low range, I_S = 2 nA, typical corner, extracted core (bench typ)", OUT / "loop_2n.png")
     print("plotting the start-up")
     startup_plot(build / "spec/startup/typ/wave_10n.txt",
-                 "Start-up from a 10 us supply ramp, low range, 10 nA, typical corner, schematic (bench startup)",
+                 "Start-up from a 10 us supply ramp, low range, 10 nA, typical corner, extracted core (bench startup)",
                  OUT / "startup.png")
 
 

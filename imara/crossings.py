@@ -64,7 +64,8 @@ def main(argv=None):
     # record
     text = ["Crossings", "=========", "",
             "Each block bench was simulated once at corners that combine the specification's ranges in ways that no "
-            "sign-off corner does, by ``make crossings`` (``python -m imara.crossings``), on the schematic. The lines "
+            "sign-off corner does, by ``make crossings`` (``python -m imara.crossings``), with the extracted core and the other blocks "
+            "from their schematics. The lines "
             "below are what ``signoff sim`` printed for each run.", ""]
     text += [f"- {name}: {process} devices, {vdd} V, {temp} C, passives {passives}" for name, (process, vdd, temp, passives) in CROSSINGS.items()]
     for bench, corner, seconds, lines in rows:

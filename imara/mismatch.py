@@ -138,14 +138,14 @@ def deck(header, netlist):
 
 
 STEPPING = re.compile(r"(?i)^\s*warning: (dynamic gmin|true gmin|source) stepping failed\s*$")
-RECOVERED = re.compile(r"(?i)^\s*note: transient op finished successfully\s*$")
+RECOVERED = re.compile(r"(?i)^\s*note: (transient op finished successfully|source stepping completed|(dynamic gmin|true gmin|gmin) stepping completed)\s*$")
 
 
 def recovered(lines):
     """The log without the stepping warnings of an operating point that the transient op then found.
 
-    ngspice tries gmin and source stepping, and then the transient op; only a failure that no later
-    method mends is kept.
+    ngspice tries dynamic and true gmin stepping, source stepping and then the transient op; only a
+    failure that no later method mends is kept.
     """
     kept, pending = [], []
     for line in lines:

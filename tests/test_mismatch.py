@@ -137,3 +137,8 @@ def test_mirror_far_from_its_input_is_a_wrong_operating_point(cases):
                       for line in text.splitlines())
     with pytest.raises(mismatch.MismatchError, match="operating point is wrong"):
         mismatch.figures(mismatch.values(wrong))
+
+
+def test_operating_point_found_by_source_stepping_is_kept():
+    text = "\n".join(STEPS[:4] + ["Note: Starting source stepping", "Note: Source stepping completed", "mirror_5n_400 = 5.0e-09"])
+    assert mismatch.values(text) == {"mirror_5n_400": 5.0e-09}

@@ -21,7 +21,7 @@ I_B never stops. When it is not steered out of `integ` it is drawn from `vdump`,
 
 ## Results
 
-The converter's figures come from the schematic, with estimated wire loads and junction areas, simulated by ngspice 45 in a whole `signoff run signoff/imara_pulse.toml` on a clean clone of commit 43a98b5 (the in-session CI run of 2026-12-24). The core's figures come from its extracted layout in `signoff run signoff/core.toml` of the same run. Rows not listed are open, and `signoff/pending` says why.
+The converter's figures come from a whole `signoff run signoff/imara_pulse.toml` in the work tree at commit 8e7b925 (2026-12-24, 22:37 to 23:43). Every bench that holds the drawn core (input mirror, discharge mirror with its reference unit and integration capacitor) simulates Magic's extraction of it. The bias distributor, the comparator and the kit logic are simulated from their netlists, with estimated wire loads and junction areas. In that run one mismatch sample stopped on an operating point that ngspice had found by source stepping, which the mismatch command then refused. The command now accepts an operating point that a later method of ngspice finds, so the mismatch rows come from `signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20` after that change. The core's own figures come from `signoff run signoff/core.toml`. Rows not listed are open, and `signoff/pending` says why.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -29,26 +29,37 @@ The converter's figures come from the schematic, with estimated wire loads and j
 | function_low, f_out error at 10 nA | within ±5 % | 0.00 % | 0.00 % | 0.00 % | gain_low |
 | function_high, f_out error at 100 nA | within ±5 % | 0.00 % | 0.00 % | 0.00 % | gain_high |
 | gain_low, slope 5 to 10 nA | within ±3 % | 0.00 % | 0.00 % | -0.25 % | gain_low |
-| gain_high, slope 50 to 100 nA | within ±3 % | -0.25 % | -0.25 % | -0.25 % | gain_high |
-| gain_low_mismatch, 3 sigma over 20 seeds | within ±4 % | -3.45 to +3.45 % | | | gain_mismatch |
-| gain_high_mismatch, 3 sigma over 20 seeds | within ±4 % | -1.34 to +1.56 % | | | gain_mismatch |
-| window_low, least margin to 0.35 to 0.75 V | at least 0 mV | 88.1 mV | 116.2 mV | 61.7 mV | gain_low |
-| window_high | at least 0 mV | 84.5 mV | 94.5 mV | 65.2 mV | gain_high |
+| gain_high, slope 50 to 100 nA | within ±3 % | 0.00 % | -0.25 % | -0.25 % | gain_high |
+| gain_low_mismatch, 3 sigma over 20 seeds | within ±4 % | -2.99 to +2.97 % | | | gain_mismatch |
+| gain_high_mismatch, 3 sigma over 20 seeds | within ±4 % | -1.66 to +1.76 % | | | gain_mismatch |
+| window_low, least margin to 0.35 to 0.75 V | at least 0 mV | 88.5 mV | 116.4 mV | 63.1 mV | gain_low |
+| window_high | at least 0 mV | 89.8 mV | 95.8 mV | 66.4 mV | gain_high |
 | startup, clocks to the first settled pulse | at most 50 | 34 | 29 | 34 | startup |
-| stability_input, phase margin | at least 45 deg | 61.2 deg | 63.7 deg | 58.1 deg | stability |
-| stability_bias, phase margin | at least 45 deg | 74.0 deg | 74.4 deg | 73.6 deg | stability |
-| leakage, net current into integ, 0.35 to 0.75 V | at most 100 pA | | | 33.3 pA | leak |
-| noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.61 pA rms | 6.60 pA rms | | noise |
-| power_low at 10 nA | at most 0.5 uW | 0.299 uW | | | gain_low |
-| power_high at 100 nA | at most 3 uW | 1.156 uW | | | gain_high |
+| stability_input, phase margin | at least 45 deg | 60.8 deg | 63.3 deg | 57.9 deg | stability |
+| stability_bias, phase margin | at least 45 deg | 73.1 deg | 73.4 deg | 72.6 deg | stability |
+| leakage, net current into integ, 0.35 to 0.75 V | at most 100 pA | | | 32.6 pA | leak |
+| noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.61 pA rms | 6.61 pA rms | | noise |
+| power_low at 10 nA | at most 0.5 uW | 0.301 uW | | | gain_low |
+| power_high at 100 nA | at most 3 uW | 1.181 uW | | | gain_high |
 | overload_edges (own row), clocks without a pulse edge at 2 I_B | at most 0 | 0 | 0 | 0 | overload |
 | we_level_min (own row), lowest ``we`` | at least 0.10 V | 0.380 V | 0.142 V | 0.648 V | we_level |
-| range_change_packet (own row), first high-range packet | within ±1 % | +2.07 % | +0.61 % | +3.06 % (missed) | range_change |
-| core_leakage, drawn core, extracted | at most 100 pA | | | 27.2 pA | core_leak |
+| range_change_packet (own row), first high-range packet | within ±1 % | -0.47 % | -0.60 % | -0.34 % | range_change |
+| core_leakage, drawn core alone, extracted | at most 100 pA | | | 27.3 pA | core_leak |
 
-The stretch rows read 33.3 pA against 30 pA (leakage) and 6.61 pA rms against 5 pA rms (noise), both missed. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core passes DRC with zero errors in the kit's decks and matches its schematic in LVS, and its area is 25,715 um² (228.9 by 112.4 um).
+The stretch rows read 32.6 pA against 30 pA (leakage) and 6.61 pA rms against 5 pA rms (noise), both missed. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core passes DRC with zero errors in the kit's decks and matches its schematic in LVS, and its area is 25,715 um² (228.9 by 112.4 um).
 
-In that run each 400-clock whole-circuit transient took 41 to 49 min of wall time with 14 to 17 simulations sharing eight cores, none stopped, and the spec check took 55 min of the 66-min run. Scratch runs of 412 clocks at slow and fast with eight simulations side by side took 15 to 19 min on one thread, above the plan's 10 min (`signoff/pending`, row run_time). The IP holds 282 MOS: input mirror 22, bias distributor 4, discharge mirror 117, comparator 23, kit logic 116.
+`make mismatch-loop` ran the whole circuit for seeds 1 to 3 in both ranges (400-clock records, extracted core, typical corner, 2026-12-24) beside the block method's figure for the same device draws. Every seed agrees within the stated tolerance of 0.8 points, which is one clock more or less over a record:
+
+| seed | range | block method | whole circuit | difference |
+|---|---|---|---|---|
+| 1 | low | 0.00 % | 0.00 % | 0.00 |
+| 1 | high | 0.00 % | -0.25 % | -0.25 |
+| 2 | low | -0.74 % | -1.00 % | -0.25 |
+| 2 | high | -0.74 % | -1.26 % | -0.52 |
+| 3 | low | +0.76 % | +0.25 % | -0.51 |
+| 3 | high | -0.25 % | -0.25 % | 0.00 |
+
+In the sign-off run at commit 8e7b925 the spec check took 65 min on eight cores, with four more whole-circuit transients of `make mismatch-loop` sharing them, and no transient stopped. The typical-corner run of 425 clocks at 2 nA (`signoff sim signoff/imara_pulse.toml typ`) took 24 min on one thread with about seven simulations on the eight cores, above the plan's 10 min (`signoff/pending`, row run_time). The IP holds 316 MOS: input mirror 22, bias distributor 4, discharge mirror 117, comparator 23, kit logic 150. The extraction of the core adds 22 dummy devices and 1.3 pF of wiring.
 
 ## Quick start
 
