@@ -7,8 +7,8 @@
 * One low-range packet from 20 to 40 us. The range enable rises at 40 us and pair B first
 * steers at 60 us, one low-range clock later, as the top's second range flip-flop does when
 * the clock changes to 500 kHz after that edge. Later packets come every fourth clock. A second
-* run with a lead of one high-range clock shows a clock that changes at once.
-.param vdd=1.2 iref_value=40n edge=100p period=2u change=60u lead=20u
+* run with an advance of one high-range clock shows a clock that changes at once.
+.param vdd=1.2 iref_value=40n edge=100p period=2u change=60u advance=20u
 
 * supply and references
 Vsupply vdd 0 {vdd}
@@ -28,7 +28,7 @@ Vdis dis_src 0 pwl(0 0 20u 0 {20u + edge} {vdd} 40u {vdd} {40u + edge} 0
 + {change + 12*period} 0 {change + 12*period + edge} {vdd} {change + 13*period} {vdd} {change + 13*period + edge} 0
 + {change + 16*period} 0 {change + 16*period + edge} {vdd} {change + 17*period} {vdd} {change + 17*period + edge} 0
 + {change + 24*period} 0 {change + 24*period + edge} {vdd} {change + 25*period} {vdd} {change + 25*period + edge} 0)
-Vrange range_src 0 pwl(0 0 {change - lead} 0 {change - lead + edge} {vdd})
+Vrange range_src 0 pwl(0 0 {change - advance} 0 {change - advance + edge} {vdd})
 Vpair pair_src 0 pwl(0 0 {change} 0 {change + edge} {vdd})
 Bsteer_a steer_a_src 0 v = v(dis_src)
 Bsteer_a_b steer_a_b_src 0 v = {vdd} - v(dis_src)
@@ -84,7 +84,7 @@ else
 end
 
 * clock changed at once, so the enable leads pair B by one high-range clock
-alterparam lead=2u
+alterparam advance=2u
 reset
 tran 2n 120u 0 10n
 let total = -i(vhold)

@@ -39,11 +39,11 @@ def _number(name, value, positive=True):
     return value
 
 
-def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_threshold=V_THRESHOLD, lead=None):
+def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_threshold=V_THRESHOLD, settle=None):
     """Step integ over clocks periods of a converter.
 
     current is the mirror's output current into integ, a number or a function of the integ voltage.
-    packet is the charge that one discharge period removes. integ starts at v_start lead seconds before
+    packet is the charge that one discharge period removes. integ is at v_start a time settle before
     the first rising edge (half a period by default, as in the whole-circuit benches). At each rising
     edge the comparator sees integ, and the period that the edge starts discharges when integ is above
     v_threshold. Pulses rise half a period after their edge, as the return-to-zero output does. Exact
@@ -57,7 +57,7 @@ def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_thres
         raise ModelError(f"clocks must be a whole number of at least 3, not {clocks!r}")
     source = current if callable(current) else (lambda volts: current)
     period = 1 / f_clock
-    lead = period / 2 if lead is None else _number("lead", lead, positive=False)
+    settle = period / 2 if settle is None else _number("settle", settle, positive=False)
 
     def flowing(volts):
         value = _number(f"current at {float(volts):.4g} V", source(volts), positive=False)
@@ -66,10 +66,10 @@ def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_thres
         return value
 
     # charge balance on integ, one clock period at a time
-    volts = v_start + flowing(v_start) * lead / c_int
+    volts = v_start + flowing(v_start) * settle / c_int
     edges, discharged, pulses, integ = [], [], [], []
     for number in range(clocks):
-        edge = lead + number * period
+        edge = settle + number * period
         discharge = volts > v_threshold
         edges.append(edge)
         discharged.append(discharge)
@@ -77,7 +77,7 @@ def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_thres
         if discharge:
             pulses.append(edge + period / 2)
         volts = volts + (flowing(volts) * period - (packet if discharge else 0)) / c_int
-    edges.append(lead + clocks * period)
+    edges.append(settle + clocks * period)
     return Run(measure.Clocking(edges, discharged), pulses, integ)
 
 

@@ -106,7 +106,7 @@ class Strip:
     def __init__(self, kind, devices, nets, gate, bulk, name):
         self.kind, self.devices, self.nets, self.gate, self.bulk, self.name = kind, devices, nets, gate, bulk, name
         self.w = nm(devices[0].um("w")) if devices else 0
-        self.lead = 0
+        self.stub = 0
         self.x = 0
 
     @property
@@ -143,8 +143,8 @@ class Strip:
         if min(abs(centre - c) for c in self.columns) >= TRACK_PITCH:
             self.gate_via = centre
         else:
-            self.lead, self.gate_via = 700, -550
-        self.width = self.lead + self.columns[-1] + 150
+            self.stub, self.gate_via = 700, -550
+        self.width = self.stub + self.columns[-1] + 150
         self.height = self.top + 500
 
     def draw(self, canvas, x0, y0, external):
@@ -160,13 +160,13 @@ class Strip:
             canvas.box("metal1", x0 + 20, y0 + 20, x0 + self.length - 20, y0 + 280)
             return [Terminal(self.nets[0], x0 + self.length - 240, y0 + 150)]
 
-        origin = x = x0 + self.lead
+        origin = x = x0 + self.stub
         for cell, pitch in zip(self.cells, self.pitches):
             canvas.place(cell, x, y0)
             x += pitch
 
         # draw the gate bar
-        left = x0 + 100 if self.lead else origin + self.gates[0][0]
+        left = x0 + 100 if self.stub else origin + self.gates[0][0]
         right = origin + self.gates[-1][1]
         canvas.box("gatpoly", left, y0 + max(self.gate_top - 50, self.top + 70), right, y0 + self.top + 500)
         count = max(1, (right - left + 20) // 360)
@@ -513,7 +513,7 @@ def size_band(band, external, guarded, sensitive, switching, ports):
 
 def activ_box(strip, band):
     y0 = band.y + 400
-    return strip.x + strip.lead, y0, strip.x + strip.width, y0 + strip.top
+    return strip.x + strip.stub, y0, strip.x + strip.width, y0 + strip.top
 
 
 def compose(canvas, floor, ports):

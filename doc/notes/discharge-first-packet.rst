@@ -16,6 +16,6 @@ Fix
   - The spread over corners comes from the process corner (ss against ff) and from temperature, not from the supply, so no charge injection from a logic level can cancel it. Switch widths from 0.5 to 2 um move the first packet by less than 0.6 %, and a capacitor on the midpoint tunes one corner but widens the spread.
   - A stronger sink pulls the figures down by about 0.7 % for each doubling (-0.1, +1.4 and +2.4 % with 0.6u/10u devices) at 0.1 uW more in the low range, and 2.4 pF on vbn does about as much at the cost of phase margin and 1600 um² of MIM.
 
-  With the range switch turned on 20 us (one low-range clock) before pair B first steers the nine units into ``integ``, the first packet reads -0.6 % (slow), -0.4 % (typ) and -0.3 % (fast), inside the row. A lead of one high-range clock (2 us) is too short: the push on vbn then falls wholly into the first packet, which reads +2.6 to +4.0 %.
+  With the range switch turned on 20 us (one low-range clock) before pair B first steers the nine units into ``integ``, the first packet reads -0.6 % (slow), -0.4 % (typ) and -0.3 % (fast), inside the row. An advance of one high-range clock (2 us) is too short: the push on vbn then falls wholly into the first packet, which reads +2.6 to +4.0 %.
 
-  The top therefore has a second range flip-flop. ``rng`` drives the range switch and the comparator tail, and pair B's gate takes ``rng`` and its copy delayed by one clock (``rng_b``), so the nine stacks switch on one clock before pair B first steers them, and going back to the low range pair B turns off at once. The clock must stay at 50 kHz for one period after the edge that takes ``range_hi``. On the extracted core, ``benches/range_change.sp`` reads the first high-range packet at -0.60 % (slow), -0.47 % (typ) and -0.34 % (fast). When the clock changes to 500 kHz at once, the lead is one high-range clock and the first packet reads +1.5 % (slow) to +3.3 % (fast), and that packet falls in the gate that the gated counter must withhold after a range change (design review, R4).
+  The top therefore has a second range flip-flop. ``rng`` drives the range switch and the comparator tail, and pair B's gate takes ``rng`` and its copy delayed by one clock (``rng_b``), so the nine stacks switch on one clock before pair B first steers them, and going back to the low range pair B turns off at once. The clock must stay at 50 kHz for one period after the edge that takes ``range_hi``. On the extracted core, ``benches/range_change.sp`` reads the first high-range packet at -0.60 % (slow), -0.47 % (typ) and -0.34 % (fast). When the clock changes to 500 kHz at once, the range enable is ahead of pair B by only one high-range clock and the first packet reads +1.5 % (slow) to +3.3 % (fast), and that packet falls in the gate that the gated counter must withhold after a range change (design review, R4).
