@@ -225,9 +225,9 @@ Application notes
 -----------------
 
 - Hold rst_n low while clk is stopped. Charge that the sensor delivers while the loop is held is not counted.
-- range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The nine high-range units switch on at that edge, and pair B first steers them into ``integ`` one clock later, so their push on the bias lines has settled by the first high-range packet. Keep the clock at 50 kHz for one period after the edge that takes range_hi, then change it to 500 kHz. The first high-range packet is then within 0.6 % of 0.8 pC (bench range_change, extracted core). If the clock changes at once, the range enable is ahead of pair B by only one high-range clock and the first packet carries up to 3.3 % more charge. The first gate of a counter after a range change or a reset mixes states and must be discarded.
+- range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The nine high-range units switch on at that edge, and pair B first steers them into ``integ`` one clock later, so their push on the bias lines has settled by the first high-range packet. Keep the clock at 50 kHz for one period after the edge that takes range_hi, then change it to 500 kHz. The first high-range packet is then within 0.6 % of 0.8 pC. If the clock changes at once, the range enable is ahead of pair B by only one high-range clock and the first packet carries up to 3.3 % more charge. Both figures come from the bench range_change with the extracted core, in the sign-off run at commit 8e7b925. The first gate of a counter after a range change or a reset mixes states and must be discarded.
 - ``dis``, ``rng`` and ``rst_q_n`` change a few hundred picoseconds after the rising clock edge. A counter on the same clock must capture them on the falling edge.
-- The input loop is compensated for a potentiostat of 100 kHz bandwidth or more, and for ``we`` driven by a current source alone. A slower potentiostat loads ``we`` through the cell's double layer like a negative resistance below about 1.6 kHz and lowers the phase margin (37 degrees at 30 kHz, fast corner, block run of the stability bench).
+- The input loop is compensated for a potentiostat of 100 kHz bandwidth or more, and for ``we`` driven by a current source alone. A slower potentiostat loads ``we`` through the cell's double layer like a negative resistance below about 1.6 kHz and lowers the phase margin (37 degrees at 30 kHz, fast corner, a scratch run of the stability bench on the schematic).
 - ``we`` moves with I_S, corner and supply. The potentiostat must drive the counter side of the cell 0.6 V below it, which needs a negative rail at the slow corner:
 
   .. list-table::
@@ -246,9 +246,9 @@ Application notes
        - 0.65 to 1.09 V
        - +0.05 to +0.49 V
 
-  These come from the bench we_level on the schematic, with ``integ`` at 0.35 and 0.75 V. The project's row we_level_min holds ``we`` at 0.10 V or more.
+  These come from the bench we_level with the extracted core, ``integ`` at 0.35 and 0.75 V, in the sign-off run at commit 8e7b925. The project's row we_level_min holds ``we`` at 0.10 V or more.
 - After a 5 % step of I_S the input settles to 1 % in about 50 us (bench step_input, schematic, 100 nA, ``we`` unloaded by the cell, overshoot 2 to 4 % over the corners).
-- The iref pin sits at 0.53 to 0.77 V over the corners, which sets the compliance the chip's bias generator needs.
+- The iref pin sits at 0.53 to 0.77 V over the corners (sizing runs of the bias distributor, schematic), which sets the compliance the chip's bias generator needs.
 
 Open points
 -----------
