@@ -7,9 +7,36 @@ CONFIG := signoff/imara_pulse.toml
 
 .PHONY: typ check test signoff bench plots crossings clean
 
-# whole circuit at the typical corner
-typ:
+# whole circuit at the typical corner, with the gated counter
+typ: counter-lib
 	$(PYTHON) -m imara.run --range $(RANGE) --is $(IS)
+
+# Gated counter as a library that d_cosim loads, built by ngspice's vlnggen script with Verilator.
+# Verilator is two-state, so without --x-initial-edge the counter never sees rst_q_n fall at the
+# start of a run and begins unreset. The link gives vlnggen the .v name that it takes the library
+# name from. The library is built beside its final folder and then moved there, so that a run
+# starting meanwhile never loads a half-built one.
+COUNTER_DIR ?= build/counter
+COUNTER := $(COUNTER_DIR)/gated_counter.so
+.PHONY: counter-lib
+counter-lib: $(COUNTER)
+$(COUNTER): rtl/gated_counter.sv
+	rm -rf $(COUNTER_DIR).new
+	mkdir -p $(COUNTER_DIR).new
+	ln -s $(abspath rtl/gated_counter.sv) $(COUNTER_DIR).new/gated_counter.v
+	cd $(COUNTER_DIR).new && ngspice -b vlnggen -- -sv --x-initial-edge --top-module gated_counter gated_counter.v > vlnggen.log 2>&1 \
+		|| { tail -n 20 vlnggen.log; exit 1; }
+	@test -f $(COUNTER_DIR).new/gated_counter.so || { tail -n 20 $(COUNTER_DIR).new/vlnggen.log; echo "error: vlnggen made no library"; exit 1; }
+	rm -rf $(COUNTER_DIR)
+	mv $(COUNTER_DIR).new $(COUNTER_DIR)
+
+# whole-circuit runs with the counter, recorded in doc/counter_runs.rst (about 25 and 60 min)
+.PHONY: reset-release range-switch
+reset-release: counter-lib
+	$(PYTHON) -m imara.cosim reset-release
+
+range-switch: counter-lib
+	$(PYTHON) -m imara.cosim range-switch
 
 # one sign-off bench at one corner, such as make bench BENCH=leak CORNER=fast
 BENCH ?= typ
@@ -23,10 +50,14 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core first, then every row of the converter
+# The drawn core first, then every row of the converter. signoff starts as many benches at once as
+# it is given cores, and each whole-circuit bench holds one to six transients of 20 min or more, so
+# with eight the last two of its ten long benches would start only when the others end. Sixteen
+# start them all at once; the transients then share the machine's cores.
+SIGNOFF_JOBS ?= 16
 signoff: core-gds
 	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # core layout and the netlists that lvs compares it with, under build/layout
 core-gds:
@@ -51,6 +82,22 @@ mismatch-loop: core-extract
 # block benches at the crossings of the ranges, recorded in doc/crossings.rst
 crossings:
 	$(PYTHON) -m imara.crossings
+
+# behavioural model: typical-corner parameters from the block runs of the bench model_inl
+.PHONY: model-params model-plots
+model-params: core-gds
+	signoff sim $(CONFIG) model_inl --corner typ --out build/model_params
+	$(PYTHON) -m imara.parameters copy build/model_params/spec/model_inl/typ/model.toml imara/data/typ.toml \
+		"make model-params (the block runs of signoff sim signoff/imara_pulse.toml model_inl --corner typ)"
+
+# datasheet plots of the model from the committed typical-corner parameters
+model-plots:
+	$(PYTHON) doc/model_plots.py
+
+# gated counter through the kit's OpenROAD flow, outputs under build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) -m imara.flow
 
 # datasheet plots from the last sign-off run
 plots:

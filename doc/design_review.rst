@@ -21,17 +21,17 @@ The design review worked concrete cases through the plan by hand, without simula
      - A plain flip-flop output merges pulses above I_S = I_B / 2 and folds the frequency down.
      - serious
      - ``pulse`` is return to zero (q and not clk, a kit NOR of q_b and clk).
-     - pending: the overload deck at I_S = 2 I_B and its measurement exist, but are not yet in sign-off
+     - row overload_edges (bench overload, I_S = 2 I_B); the counter's overload flag in the counter bench (case file counter_overload)
    * - R3
      - Reset or a stopped clock leaves charge outside the loop, and a release of rst_n near a clock edge puts the loop and the counter a clock apart.
      - moderate
      - rst_n is re-timed by one kit flip-flop for the loop and for the counter (``rst_q_n``). The counter withholds valid for the first gate after reset.
-     - re-timing in the top; counter bench case and reset-release run pending
+     - re-timing in the top; row counter_bench (case file counter_reset); ``make reset-release``, recorded in ``doc/counter_runs.rst``
    * - R4
      - A range change in the middle of a gate mixes ranges and can cut the packet in flight.
      - moderate
      - range_hi is re-timed on clk, so units and tail change only between packets. The counter restarts its gate on a change of ``rng``.
-     - re-timing in the top; counter bench case and range-switch run pending
+     - re-timing in the top; row counter_bench (case file counter_range_change); ``make range-switch``, recorded in ``doc/counter_runs.rst``
    * - R5
      - Diode and cross-coupled PMOS loads keep the comparator's low level near vdd - 0.4 V, above the inverter's trip point.
      - serious
@@ -61,7 +61,7 @@ The design review worked concrete cases through the plan by hand, without simula
      - The steering common node recharges from ``integ`` to vdump at every switch-off, a slope error that depends on d.
      - moderate
      - vdump at 0.50 V near the node's average at switch-off, common node at most 20 fF, packet error against d taken into the model.
-     - rows gain_low, gain_high; model_agree rows pending
+     - rows gain_low, gain_high, model_agree_low, model_agree_high (the model takes the packet charge after an idle clock and after a packet, against ``integ`` voltage)
    * - R11
      - A 1 GOhm shunt on iref takes up to 2.7 % of the reference.
      - moderate
@@ -95,13 +95,13 @@ A second reading of the plan found three more cases.
    * - S2
      - The model's single input mirror ratio misses the mirror's own nonlinearity near the top of the high range at slow, so the INL rows can pass a design whose true INL is 0.66 % of full scale.
      - moderate
-     - The model is to interpolate the mirror's output current against I_S over each full range, end points included, and against ``integ`` voltage, from block runs at each corner.
-     - pending with the model
+     - The model interpolates the net current into ``integ`` against I_S over each full range, end points included, and against ``integ`` voltage, from block runs at each corner.
+     - rows inl_low, inl_high (bench model_inl); fault ``output_cascode_length`` must fail inl_high
    * - S3
      - The counter samples ``dis`` on the same clock edge that changes it, so clock skew can split a count at a carry. ``rng`` and ``rst_q_n`` race the same way.
      - moderate
      - The counter captures ``dis``, ``rng`` and ``rst_q_n`` on the falling edge of clk, half a period after they change, and the flow's constraints say so.
-     - pending with the counter
+     - row counter_bench (the testbench drives the inputs 1 ns after the rising edge); fault ``counter_rising_edge`` must fail it; rows flow_setup and flow_hold with the constraints in ``flow/gated_counter.sdc``
 
 Review of the first circuit
 ---------------------------

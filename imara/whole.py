@@ -4,10 +4,13 @@ python -m imara.whole gain --deck benches/gain_low.sp --range low --points 5n,10
 """
 
 import argparse
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from . import bench
@@ -72,9 +75,13 @@ def outcome(process, log):
     return None, ""
 
 
-def run_points(folder, text, names):
-    """Run one deck for each sensor current, side by side, and report the first failure."""
-    runs = {name: (0, *start(folder, text, name, 0)) for name in names}
+def run_points(folder, text, names, places=None):
+    """Run one deck for each sensor current, side by side, and report the first failure.
+
+    places gives a point its own folder in place of folder.
+    """
+    places = places or {}
+    runs = {name: (0, *start(places.get(name, folder), text, name, 0)) for name in names}
     failures = []
     while runs:
         name, (attempt, process, log) = next(iter(runs.items()))
@@ -83,15 +90,117 @@ def run_points(folder, text, names):
 
         # simulate a stopped point again with a smaller largest step
         if kind == "stopped" and attempt + 1 < len(MAX_STEPS):
-            log.rename(folder / f"run_{name}.attempt{attempt + 1}.log")
+            log.rename(log.parent / f"run_{name}.attempt{attempt + 1}.log")
             print(f"note: {name} stopped ({why}) with a largest step of T/{1 / MAX_STEPS[attempt]:g}; "
                   f"simulating it again with T/{1 / MAX_STEPS[attempt + 1]:g}", flush=True)
-            runs[name] = (attempt + 1, *start(folder, text, name, attempt + 1))
+            runs[name] = (attempt + 1, *start(places.get(name, folder), text, name, attempt + 1))
             continue
         if kind:
             failures.append(f"{name}: {why} (attempt {attempt + 1} of {len(MAX_STEPS)})")
         elif attempt:
             print(f"note: {name} ran on attempt {attempt + 1}, largest step T/{1 / MAX_STEPS[attempt]:g}", flush=True)
+    return failures
+
+
+# Two benches of one sign-off run can hold the same record (gain_low and model_agree both run the
+# low-range deck at 10 nA, gain_high and model_agree the high-range one at 100 nA). The first to
+# reach it simulates it in a folder of its own under the run's spec folder, and the other takes its
+# files when it is done. The key holds the whole deck with the content of every file it includes,
+# so only an identical simulation is shared.
+SHARED = "shared_records"
+POLL_SECONDS = 5
+
+
+def identity(text):
+    """A key of a deck: its text with a hash of each included file's content in place of its path.
+
+    Comment lines are left out of the hash, because sign-off heads each bench's copy of the cells
+    with the bench's name.
+    """
+
+    def content(match):
+        path = Path(match[1])
+        if not path.is_file():
+            return match[0]
+        lines = [line for line in path.read_text(errors="replace").splitlines() if not line.lstrip().startswith("*")]
+        return f".include sha256:{hashlib.sha256(chr(10).join(lines).encode()).hexdigest()}"
+
+    return hashlib.sha256(re.sub(r"(?m)^\.include\s+(\S+)", content, text).encode()).hexdigest()[:24]
+
+
+def shared_root():
+    """The folder of shared records in this sign-off run, or None outside sign-off."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder).resolve().parent.parent / SHARED if folder else None
+
+
+def take(place, folder, name):
+    """Copy a point's deck, logs and wave file from its shared folder into the bench's folder."""
+    for path in sorted(place.glob(f"run_{name}.*")) + [place / f"wave_{name}.txt"]:
+        if path.is_file():
+            shutil.copyfile(path, folder / path.name)
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def wait_for(place, name):
+    """None once the owner of a shared point has simulated it, or the reason it gives none."""
+    owner = int((place / "owner").read_text() or 0) if (place / "owner").is_file() else 0
+    while True:
+        if (place / "done").is_file():
+            return None
+        if (place / "failed").is_file():
+            return f"{name}: {(place / 'failed').read_text().strip()} (shared record in {place})"
+        if owner and not alive(owner):
+            return f"{name}: the process that simulated the shared record in {place} stopped without a result"
+        if not owner and (place / "owner").is_file():
+            owner = int((place / "owner").read_text() or 0)
+        time.sleep(POLL_SECONDS)
+
+
+def shared_points(folder, text, names, root=None):
+    """run_points, with each record that another bench of the run simulates too taken from one run."""
+    root = root or shared_root()
+    if root is None:
+        return run_points(folder, text, names)
+    root.mkdir(parents=True, exist_ok=True)
+    owned, waited = {}, {}
+    for name in names:
+        place = root / identity(point_deck(text, name, name, MAX_STEPS[0]))
+        try:
+            place.mkdir()
+        except FileExistsError:
+            waited[name] = place
+            continue
+        (place / "owner").write_text(str(os.getpid()))
+        owned[name] = place
+
+    # simulate the records this bench reached first, then mark each for the other bench
+    failures = run_points(folder, text, list(owned), owned) if owned else []
+    failed = {failure.split(":", 1)[0]: failure for failure in failures}
+    for name, place in owned.items():
+        take(place, folder, name)
+        if name in failed:
+            (place / "failed").write_text(failed[name].split(": ", 1)[1] + "\n")
+        else:
+            (place / "done").write_text("\n")
+
+    # take the others' records
+    for name, place in waited.items():
+        print(f"note: {name} is the same simulation as another bench's in {place}; taking its record", flush=True)
+        why = wait_for(place, name)
+        if why:
+            failures.append(why)
+        else:
+            take(place, folder, name)
     return failures
 
 
@@ -121,7 +230,7 @@ def main(argv=None):
     # run one transient for each current
     deck = ROOT / options.deck
     print(f"running {deck.name} at {', '.join(names)} in {folder}", flush=True)
-    failures = run_points(folder, signoff_deck(deck, header, netlist), names)
+    failures = shared_points(folder, signoff_deck(deck, header, netlist), names)
     if failures:
         print("error: " + "; ".join(failures), file=sys.stderr)
         return 1

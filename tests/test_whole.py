@@ -99,3 +99,83 @@ def test_other_ngspice_error_is_not_retried(tmp_path, monkeypatch):
     started = fake_runs(tmp_path, monkeypatch, {"5n": [(1, "Error: unknown subckt\n")]})
     failures = whole.run_points(tmp_path, "", ["5n"])
     assert started == [("5n", 0)] and "exited with 1" in failures[0]
+
+
+DECK = """* deck
+.param is_sensor=10n clocks=412
+.tran 100n {clocks/fclk} 0 {0.0125/fclk}
+.control
+run
+wrdata wave.txt v(pulse)
+.endc
+"""
+
+
+def shared_fake(monkeypatch, status=0, words="ok\n"):
+    """ngspice replaced by a log and a wave file for each point."""
+    started = []
+
+    def start(folder, text, name, attempt):
+        started.append((folder, name))
+        (folder / f"wave_{name}.txt").write_text(f"wave of {name}\n")
+        log = folder / f"run_{name}.log"
+        log.write_text(words)
+        return FakeProcess(status), log
+
+    monkeypatch.setattr(whole, "start", start)
+    return started
+
+
+def test_second_bench_takes_the_shared_record(tmp_path, monkeypatch, capsys):
+    started = shared_fake(monkeypatch)
+    root, first, second = tmp_path / "shared", tmp_path / "gain", tmp_path / "agree"
+    first.mkdir()
+    second.mkdir()
+    assert whole.shared_points(first, DECK, ["10n"], root) == []
+    assert whole.shared_points(second, DECK, ["4n", "10n"], root) == []
+
+    # 10n ran once, in its shared folder; both benches hold its wave file
+    assert [name for _, name in started] == ["10n", "4n"]
+    assert started[0][0].parent == root
+    assert (first / "wave_10n.txt").read_text() == (second / "wave_10n.txt").read_text() == "wave of 10n\n"
+    assert "same simulation as another bench's" in capsys.readouterr().out
+
+
+def test_other_decks_are_not_shared(tmp_path, monkeypatch):
+    started = shared_fake(monkeypatch)
+    root = tmp_path / "shared"
+    for deck in (DECK, DECK.replace("clocks=412", "clocks=400")):
+        folder = tmp_path / str(len(started))
+        folder.mkdir()
+        assert whole.shared_points(folder, deck, ["10n"], root) == []
+    assert len(started) == 2
+
+
+def test_included_files_count_by_content_without_comments(tmp_path):
+    one, two, other = tmp_path / "one.spice", tmp_path / "two.spice", tmp_path / "other.spice"
+    one.write_text("* The cells of bench gain_low\nR1 a b 1k\n")
+    two.write_text("* The cells of bench model_agree\nR1 a b 1k\n")
+    other.write_text("* The cells of bench gain_low\nR1 a b 2k\n")
+    assert whole.identity(f".include {one}\n") == whole.identity(f".include {two}\n")
+    assert whole.identity(f".include {one}\n") != whole.identity(f".include {other}\n")
+
+
+def test_failed_shared_record_fails_both(tmp_path, monkeypatch):
+    shared_fake(monkeypatch, status=1, words="Error: unknown subckt\n")
+    root, first, second = tmp_path / "shared", tmp_path / "gain", tmp_path / "agree"
+    first.mkdir()
+    second.mkdir()
+    assert len(whole.shared_points(first, DECK, ["10n"], root)) == 1
+    failures = whole.shared_points(second, DECK, ["10n"], root)
+    assert len(failures) == 1 and "exited with 1" in failures[0] and "shared record" in failures[0]
+
+
+def test_shared_record_whose_owner_stopped_fails(tmp_path, monkeypatch):
+    shared_fake(monkeypatch)
+    root, folder = tmp_path / "shared", tmp_path / "agree"
+    folder.mkdir()
+    place = root / whole.identity(whole.point_deck(DECK, "10n", "10n", whole.MAX_STEPS[0]))
+    place.mkdir(parents=True)
+    (place / "owner").write_text("999999999")
+    failures = whole.shared_points(folder, DECK, ["10n"], root)
+    assert len(failures) == 1 and "stopped without a result" in failures[0]

@@ -21,7 +21,7 @@ I_B never stops. When it is not steered out of `integ` it is drawn from `vdump`,
 
 ## Results
 
-The converter's figures come from a whole `signoff run signoff/imara_pulse.toml` in the work tree at commit 8e7b925 (2026-12-24, 22:37 to 23:43). Every bench that holds the drawn core (input mirror, discharge mirror with its reference unit and integration capacitor) simulates Magic's extraction of it. The bias distributor, the comparator and the kit logic are simulated from their netlists, with estimated wire loads and junction areas. In that run one mismatch sample stopped on an operating point that ngspice had found by source stepping, which the mismatch command then refused. The command now accepts an operating point that a later method of ngspice finds, so the mismatch rows come from `signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20` after that change. The core's own figures come from `signoff run signoff/core.toml`. Rows not listed are open, and `signoff/pending` says why.
+The converter's figures come from a whole `signoff run signoff/imara_pulse.toml` in the work tree at commit 8e7b925 (2026-12-24, 22:37 to 23:43). Every bench that holds the drawn core (input mirror, discharge mirror with its reference unit and integration capacitor) simulates Magic's extraction of it. The bias distributor, the comparator and the kit logic are simulated from their netlists, with estimated wire loads and junction areas. In that run one mismatch sample stopped on an operating point that ngspice had found by source stepping, which the mismatch command then refused. The command now accepts an operating point that a later method of ngspice finds, so the mismatch rows come from `signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20` after that change. The core's own figures come from `signoff run signoff/core.toml`. The rows of the behavioural model, the gated counter and its flow come from `signoff sim` of the benches model_inl, model_agree, counter and flow in the work tree before the commit that added them (2026-12-25); the model's rows take that corner's block runs of the extracted core, and the counter and flow rows have no corner (the flow reports the worse of the kit's slow and fast Liberty corners). Rows not listed are open, and `signoff/pending` says why.
 
 | row | limit | typ | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -45,6 +45,12 @@ The converter's figures come from a whole `signoff run signoff/imara_pulse.toml`
 | we_level_min (own row), lowest ``we`` | at least 0.10 V | 0.380 V | 0.142 V | 0.648 V | we_level |
 | range_change_packet (own row), first high-range packet | within ±1 % | -0.47 % | -0.60 % | -0.34 % | range_change |
 | core_leakage, drawn core alone, extracted | at most 100 pA | | | 27.3 pA | core_leak |
+| inl_low, INL over 0.5 to 10 nA (model) | at most 0.5 % FS | 0.022 % | 0.027 % | 0.033 % | model_inl |
+| inl_high, INL over 5 to 100 nA (model) | at most 0.5 % FS | 0.059 % | 0.024 % | 0.031 % | model_inl |
+| model_agree_low, model against the whole circuit at 10, 17, 25 % of I_B | within 1 % | 0.00 % | 0.22 % | 0.25 % | model_agree |
+| model_agree_high | within 1 % | 0.00 % | 0.25 % | 0.25 % | model_agree |
+| counter_bench, counter_reset: failures, unknown outputs | 0, 0 | 0, 0 | | | counter |
+| flow_setup, flow_hold, flow_route: routed counter, 5 % derate | at least 0 ns, 0 ns; 0 | 984.95 ns, 0.095 ns; 0 | | | flow |
 
 The stretch rows read 32.6 pA against 30 pA (leakage) and 6.61 pA rms against 5 pA rms (noise), both missed. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core passes DRC with zero errors in the kit's decks and matches its schematic in LVS, and its area is 25,715 um² (228.9 by 112.4 um).
 
@@ -70,7 +76,7 @@ python3 -m pip install -r requirements.txt
 make typ RANGE=low IS=2n
 ```
 
-`make typ` simulates the whole circuit at the typical corner, prints the simulated clock every 30 s, and ends with the pulse count of the 400-clock record, the output frequency and its error against f_CLK I_S / I_B. A run takes about 15 minutes on one thread. `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2.
+`make typ` builds the gated counter into a library for ngspice's d_cosim (`make counter-lib`, with Verilator), simulates the whole circuit with the counter at the typical corner, prints the simulated clock every 30 s, and ends with the pulse count of the 400-clock record, the output frequency and its error against f_CLK I_S / I_B, then the counter's last valid code (k = 8) beside the clocks with `dis` high in that gate counted from the waves. The run covers the first valid code, which comes 512 clocks after the release of reset because the counter withholds its first gate, so it lasts 516 clocks at 2 nA and about 22 minutes on one thread (21.6 min, 13 = 13 in the run recorded in `doc/counter_runs.rst`). `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2.
 
 | command | what it does |
 |---|---|
@@ -80,10 +86,19 @@ make typ RANGE=low IS=2n
 | `make crossings` | each block bench at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make mismatch-loop SEEDS=1,2,3` | whole-circuit gain error of a few mismatch samples beside the block method's figure, outside CI (hours) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
+| `python3 -m imara.model --range high --is 37n --gate 20m` | the behavioural model: count, error and noise of one gate, from the committed typical-corner parameters, in well under a second |
+| `make model-params` | block runs of the bench model_inl at the typical corner, written to `imara/data/typ.toml` and its noise spectra |
+| `make model-plots` | redraws the model's datasheet plots (transfer and INL, noise spectrum, resolution against gate time) |
+| `make flow` | the gated counter through the kit's stock OpenROAD flow, with its slacks and route violations |
+| `make reset-release`, `make range-switch` | whole-circuit runs with the gated counter through d_cosim, recorded in `doc/counter_runs.rst` |
+
+`python3 -m imara.model --range high --is 37n --gate 20m` prints the count of one gate, its error against f_CLK T I_S / I_B and the noise of the reading, from `imara/data/typ.toml`, which `make model-params` writes from the typical corner's block runs (`--params FILE` takes another corner's file, such as the `model.toml` that the bench model_inl leaves in its run folder). It needs no simulator and takes about 0.1 s.
+
+`make flow` runs the gated counter through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/run.sh`, then prints the worst setup and hold slack over the slow and fast Liberty corners and the detailed-route violations. The build goes to `build/flow`. Every register takes the converter's outputs on the falling edge of clk, so `flow/gated_counter.sdc` times inputs and outputs as half-period paths of the 2 us clock, with a 5 % derate on cells and nets. In the run of `signoff sim signoff/imara_pulse.toml flow` the routed counter holds 472 cells (61 flip-flops, fill cells not counted) of 7,298 um² in a die of 140.3 by 140.3 um, with no detailed-route violation. The setup slack is 984.95 ns at slow and 986.21 ns at fast, and the hold slack 0.374 ns at slow and 0.095 ns at fast. The flow takes about 1.6 min on two cores; set `NUM_CORES` to use more.
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Python 3.11 with pytest and matplotlib, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Python 3.11 with pytest and matplotlib, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Ports
 
@@ -107,6 +122,8 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 
 The whole-circuit benches use trapezoidal integration with `reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1` and a largest step of 1/80 of the clock period. The clock's 10 ns edges are built from ten 1 ns steps, whose corners keep the time step small while the kit flip-flops switch. With looser tolerances the truncation-error control steps across the femtofarad nodes of the flip-flops and Newton iteration settles a latch in the wrong state, and the measurement code refuses any run in which `dis` changes between clock edges (design note "Whole-circuit runs: flip-flop state lost with default tolerances"). A Newton solve that diverges through a flip-flop or the comparator's decision leaves a NaN that the kit's OSDI models never recover from, so ngspice stops with "timestep too small". The whole-circuit command `imara.whole` then simulates that point again with a largest step of T/100 and T/125, and prints a note for each stop (design note "Whole-circuit runs: transients stop at the iref node").
 
+Two benches of one sign-off run can hold the same record: gain_low and model_agree both simulate the low-range deck at 10 nA, and gain_high and model_agree the high-range deck at 100 nA. The bench that reaches such a record first simulates it in a folder of its own under the run's `spec/shared_records`, and the other takes its files when it is done. The key is the whole deck with the content of every file it includes, comments aside, so only an identical simulation is shared. This saves six of the 31 whole-circuit records of a sign-off run. `make signoff` gives `signoff run` sixteen job slots (`SIGNOFF_JOBS`), so that all ten long whole-circuit benches start at once and share the cores, instead of the last two starting only when the others end.
+
 ## Layout of the repository
 
 | folder | holds |
@@ -114,7 +131,9 @@ The whole-circuit benches use trapezoidal integration with `reltol=3e-4 abstol=1
 | analog/ | one subcircuit a block, the drawn core `core.spice` and the top `imara_pulse.spice` |
 | layout/ | the core's drawing script and its picture |
 | benches/ | ngspice decks, and bench-only models in `lib/` |
-| imara/ | measurement code and the whole-circuit runners |
+| imara/ | measurement code, the whole-circuit runners, the behavioural model and its parameter runs; `imara/data/` holds the generated typical-corner parameters |
+| rtl/, tb/ | the gated counter in SystemVerilog and its Icarus testbenches |
+| flow/ | the counter's OpenROAD flow configuration, constraints and script |
 | tests/ | pytest, with `cases/` and `faults/` |
 | signoff/ | the configurations, the locked limits copies and `pending` |
 | doc/ | design review table, datasheet, crossings record and design-failure notes |
