@@ -283,7 +283,7 @@ Characteristics
      -
      - flow
 
-Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from a whole ``signoff run signoff/imara_pulse.toml`` in the work tree at commit 8e7b925 (2026-12-24), except the mismatch rows, which come from ``signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20`` after the mismatch command learned to accept an operating point that ngspice finds by source stepping. Every bench that holds the drawn core simulates its extraction; the bias distributor, the comparator and the kit logic are simulated from their netlists with estimated wire loads. The core's own leakage comes from ``signoff run signoff/core.toml``. The rows of the model, the counter and its flow come from ``signoff sim signoff/imara_pulse.toml BENCH --corner CORNER`` of the benches model_inl, model_agree, counter and flow in the work tree before the commit that added them (2026-12-25), with the extracted core. The model's rows use that corner's block runs, and model_agree compares them with six 400-clock whole-circuit records a corner. The counter and flow rows have no corner: the flow times the kit's slow and fast Liberty corners itself and reports the worse of the two. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
+Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from a whole ``signoff run signoff/imara_pulse.toml`` in the work tree at commit 8e7b925 (2026-12-24), except the mismatch rows, which come from ``signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20`` after the mismatch command learned to accept an operating point that ngspice finds by source stepping. Every bench that holds the drawn core simulates its extraction; the bias distributor, the comparator and the kit logic are simulated from their netlists with estimated wire loads. The core's own leakage comes from ``signoff run signoff/core.toml``. ``.ci/run`` on a clean clone of commit 12f8a67 (2026-12-25) ended SIGNOFF PASS and reproduced every figure of this table. The rows of the model, the counter and its flow come from ``signoff sim signoff/imara_pulse.toml BENCH --corner CORNER`` of the benches model_inl, model_agree, counter and flow in the work tree before the commit that added them (2026-12-25), with the extracted core. The model's rows use that corner's block runs, and model_agree compares them with six 400-clock whole-circuit records a corner. The counter and flow rows have no corner: the flow times the kit's slow and fast Liberty corners itself and reports the worse of the two. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
 
 Block figures from the sizing runs (scratch decks of the schematic, not sign-off runs): the input mirror's ratio is within 0.05 % (typ), 0.08 % (slow) and 0.40 % (fast, 0.5 nA) of 1 over 0.5 to 100 nA with ``integ`` anywhere in the window; I_B against n I_REF is 0.9991 to 1.0007 (low range) and 0.9980 to 0.9993 (high range) over the corners; the discharge unit's mismatch sigma is 0.87 % (30 seeds); the comparator's figures are those of the first circuit (delay at 10 mV overdrive 0.7 to 1.3 us in the low range and 0.28 to 0.34 us in the high range, hysteresis 4 to 10 mV), measured before its tail units were narrowed.
 
