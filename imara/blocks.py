@@ -8,7 +8,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -247,14 +246,10 @@ def decks(header, netlist):
 
 
 def simulate(folder, name, text):
-    """One block deck in folder; its name = value figures, or an error naming the first failure.
-
-    ngspice's notes on stderr can split a line of stdout, so the two streams go to separate files.
-    """
+    """One block deck in folder; its name = value figures, or an error naming the first failure."""
     (folder / f"{name}.sp").write_text(text)
     started = time.monotonic()
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes).returncode
+    status = mismatch.ngspice(folder, name)[0]
     if status != 0:
         raise parameters.ParameterError(f"{folder / name}.sp: ngspice exited with {status}")
     found = figures_of(folder, name)
@@ -270,8 +265,7 @@ def figures_of(folder, name):
     except FileNotFoundError as missing:
         raise parameters.ParameterError(f"{missing.filename} is missing") from None
     try:
-        mismatch.values(notes + "\n" + output)
-        return Figures(name, mismatch.values(output))
+        return Figures(name, mismatch.checked_values(output, notes))
     except mismatch.MismatchError as error:
         raise parameters.ParameterError(f"{folder / name}.sp: {error}") from None
 

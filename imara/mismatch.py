@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, measure, model, run, whole
+from . import bench, cosim, measure, model, whole
 from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -174,6 +174,23 @@ def values(text):
     return found
 
 
+def ngspice(folder, name, environment=None):
+    """Run name.sp in folder: exit status, stdout and stderr.
+
+    ngspice's notes on stderr can split a line of stdout, so the two go to name.log and name.err.
+    """
+    with open(folder / f"{name}.log", "w") as output, open(folder / f"{name}.err", "w") as notes:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=output,
+                                stderr=notes).returncode
+    return status, (folder / f"{name}.log").read_text(errors="replace"), (folder / f"{name}.err").read_text(errors="replace")
+
+
+def checked_values(output, notes):
+    """The figures of stdout, once neither stream holds an error."""
+    values(notes + "\n" + output)
+    return values(output)
+
+
 def wanted(found):
     """Every measure that the deck asks for, or an error that names the missing ones."""
     names = [f"mirror_{name}_{round(volts * 1000)}" for name in AMPERES for volts in WINDOW]
@@ -251,16 +268,14 @@ def main(argv=None):
     print(f"sample {sample}: simulating the input mirror, bias distributor and discharge mirror in {folder}", flush=True)
     (folder / "blocks.sp").write_text(text)
     started = time.monotonic()
-    with open(folder / "blocks.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    log_text = (folder / "blocks.log").read_text(errors="replace")
+    status, output, notes = ngspice(folder, "blocks")
     if status != 0:
-        print(f"error: ngspice exited with {status}, see {folder / 'blocks.log'}", file=sys.stderr)
+        print(f"error: ngspice exited with {status}, see {folder / 'blocks.log'} and {folder / 'blocks.err'}", file=sys.stderr)
         return 1
 
     # step the record of each range from the sample's currents
     try:
-        result = figures(values(log_text))
+        result = figures(checked_values(output, notes))
     except (MismatchError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -318,14 +333,11 @@ def simulate(folder, name, text):
     """Run one deck in folder and return its log, or raise with the first error line."""
     (folder / f"{name}.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder)}
-    with open(folder / f"{name}.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / f"{name}.log").read_text(errors="replace")
+    status, output, notes = ngspice(folder, name, environment)
     if status != 0:
         raise MismatchError(f"{folder / name}.sp: ngspice exited with {status}")
-    values(text)
-    return text
+    checked_values(output, notes)
+    return output
 
 
 def draws(text, probes):
@@ -350,7 +362,7 @@ def loop_seed(seed, ranges, clocks_long, out, pool):
     """Block figures and whole-circuit figures of one sample, with the same device draws."""
     folder = out / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    run.spiceinit(folder)
+    cosim.spiceinit(folder)
     (folder / "header.spice").write_text(typical_header(seed))
     if not EXTRACTED_CORE.is_file():
         raise MismatchError(f"{EXTRACTED_CORE} is missing: run make core-extract first")

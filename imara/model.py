@@ -213,13 +213,13 @@ def bilinear(rows, columns, table, floor=None):
 class Converter:
     """One range of the converter: net current, packets and comparator as its block runs found them."""
 
-    def __init__(self, parameters, range_name):
-        table = parameters.range(range_name)
+    def __init__(self, found, range_name):
+        table = found.range(range_name)
         self.range_name = range_name
-        self.parameters = parameters
+        self.parameters = found
         self.f_clock = table.f_clock_hz
         self.i_discharge = table.i_discharge_a
-        self.full_range = RANGES_FULL[range_name]
+        self.full_range = parameters.RANGES[range_name]["full_range"]
         self.comparator = Comparator(table.comparator_rise_v, table.comparator_fall_v, table.comparator_delay_s)
         # Below the least sensor current of the tables the net current is extrapolated, down to the
         # leakage at zero input.
@@ -276,8 +276,6 @@ class Converter:
         deviations = [count - (counts[0] + slope * (sensor - low)) for sensor, count in zip(sensors, counts)]
         return max(abs(value) for value in deviations) / counts[-1] * 100, list(zip(sensors, counts, deviations))
 
-
-RANGES_FULL = {"low": (0.5e-9, 10e-9), "high": (5e-9, 100e-9)}
 
 
 # Noise: the input mirror's density referred to I_S, plus one I_B branch's weighted by the duty

@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 from . import bench, cosim, measure
-from .cosim import spiceinit  # noqa: F401  (the mismatch loop writes its start-up files with it)
 from .units import parse_si
 from .waveform import WaveformError
 
