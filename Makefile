@@ -79,6 +79,30 @@ SEEDS ?= 1,2,3
 mismatch-loop: core-extract
 	$(PYTHON) -m imara.mismatch loop --seeds $(SEEDS)
 
+# Block method of gain_mismatch over 20 samples at each corner, recorded in doc/mismatch_corners.rst
+# (about 5 min a corner). The corners run one after another on three cores. Every corner is
+# simulated even when one fails, and the target then fails after the record is written.
+MISMATCH_CORNERS ?= typ slow fast
+MISMATCH_DIR := build/mismatch_corners
+MISMATCH_SIM := signoff sim $(CONFIG) gain_mismatch --samples 20 -j 3
+.PHONY: mismatch-corners
+mismatch-corners: core-gds
+	mkdir -p $(MISMATCH_DIR)
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+		echo "$(MISMATCH_SIM) --corner $$corner --out $(MISMATCH_DIR)/$$corner"; \
+		start=$$(date +%s); \
+		$(MISMATCH_SIM) --corner $$corner --out $(MISMATCH_DIR)/$$corner > $(MISMATCH_DIR)/$$corner.log 2>&1; \
+		result=$$?; \
+		grep '^row ' $(MISMATCH_DIR)/$$corner.log; \
+		echo "$$corner: signoff sim exited with $$result after $$(( $$(date +%s) - start )) s, log in $(MISMATCH_DIR)/$$corner.log"; \
+		test $$result -eq 0 || status=1; \
+	done; \
+	$(PYTHON) -m imara.mismatch corners --reports $(MISMATCH_DIR) --corners "$(MISMATCH_CORNERS)" --samples 20 \
+		--made-by "make mismatch-corners" --simulation "$(MISMATCH_SIM) --corner CORNER --out $(MISMATCH_DIR)/CORNER" \
+		--record doc/mismatch_corners.rst || status=1; \
+	exit $$status
+
 # block benches at the crossings of the ranges, recorded in doc/crossings.rst
 crossings:
 	$(PYTHON) -m imara.crossings
@@ -105,3 +129,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# input loop over a grid of cells at three corners, recorded in doc/stability_cells.rst (about 3 min)
+.PHONY: stability-cells
+stability-cells: core-extract
+	$(PYTHON) -m imara.cells --corners typ,slow,fast --record doc/stability_cells.rst

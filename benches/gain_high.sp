@@ -12,7 +12,7 @@
 .ic v(xdut.integ)=0.5
 .options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
 .tran 100n {clocks/fclk} 0 {0.0125/fclk}
-.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 
 .control
 set wr_singlescale
@@ -21,13 +21,13 @@ set numdgt=9
 
 * half scale
 run
-wrdata wave_50n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+wrdata wave_50n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 destroy all
 
 * full scale
 alterparam is_sensor=100n
 reset
 run
-wrdata wave_100n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+wrdata wave_100n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 .endc
 .end

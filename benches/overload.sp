@@ -12,13 +12,13 @@
 .ic v(xdut.integ)=0.5
 .options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
 .tran 100n {clocks/fclk} 0 {0.0125/fclk}
-.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-wrdata wave_80n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+wrdata wave_80n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 .endc
 .end

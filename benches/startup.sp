@@ -24,13 +24,13 @@ Rdump_src dump_mid vdump_pin 1k
 
 .options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
 .tran 100n {clocks/fclk} 0 {0.0125/fclk} uic
-.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-wrdata wave_10n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+wrdata wave_10n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 .endc
 .end

@@ -45,7 +45,7 @@ Bcode code 0 v=v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 3
 
 .options reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1
 .tran 100n {clocks/fclk} 0 {0.0125/fclk}
-.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+.save v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 + v(rst_pin) v(rst_q_n) v(rng) v(valid) v(code) v(code_rng) v(overload)
 
 .control
@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-wrdata wave_2n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref)
+wrdata wave_2n.txt v(clk_pin) v(pulse) v(dis) v(xdut.integ) i(vmeas_vdd) i(vmeas_dump) i(vmeas_iref) v(we_pin) v(xdut.decision) v(xdut.vbn)
 + v(rst_pin) v(rst_q_n) v(rng) v(valid) v(code) v(code_rng) v(overload)
 .endc
 .end

@@ -12,6 +12,8 @@ Every figure in this datasheet names its source and the run that made it. The co
 Operating conditions
 --------------------
 
+You must run the converter within these conditions.
+
 .. list-table::
    :header-rows: 1
 
@@ -107,7 +109,7 @@ Ports and timing
      - supply
      - 1.08 to 1.32 V
 
-``dis``, ``rng`` and ``rst_q_n`` come from kit flip-flops and change a few hundred picoseconds after the rising edge of clk. Capture them on the falling edge, half a period later, as the gated counter does, so that clock skew between the converter and the counter cannot split a count.
+``dis``, ``rng`` and ``rst_q_n`` come from kit flip-flops and change a few hundred picoseconds after the rising edge of clk. If you take them into logic of your own, capture them on the falling edge, half a period later, as the gated counter does, so that clock skew between the converter and your logic cannot split a count.
 
 Integration window
 ------------------
@@ -285,7 +287,7 @@ Characteristics
 
 Corners: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, 0 C; fast is ff, 1.32 V, 70 C. Every figure comes from a whole ``signoff run signoff/imara_pulse.toml`` in the work tree at commit 8e7b925 (2026-12-24), except the mismatch rows, which come from ``signoff sim signoff/imara_pulse.toml gain_mismatch --samples 20`` after the mismatch command learned to accept an operating point that ngspice finds by source stepping. Every bench that holds the drawn core simulates its extraction; the bias distributor, the comparator and the kit logic are simulated from their netlists with estimated wire loads. The core's own leakage comes from ``signoff run signoff/core.toml``. ``.ci/run`` on a clean clone of commit 12f8a67 (2026-12-25) ended SIGNOFF PASS and reproduced every figure of this table. The rows of the model, the counter and its flow come from ``signoff sim signoff/imara_pulse.toml BENCH --corner CORNER`` of the benches model_inl, model_agree, counter and flow in the work tree before the commit that added them (2026-12-25), with the extracted core. The model's rows use that corner's block runs, and model_agree compares them with six 400-clock whole-circuit records a corner. The counter and flow rows have no corner: the flow times the kit's slow and fast Liberty corners itself and reports the worse of the two. The noise figure is an estimate from .noise of the input mirror and the duty-weighted I_B branch, quantisation excluded. The drawn core measures 228.9 by 112.4 um (25,715 um²); most of it is the 14 pF of MIM capacitors of the integration node and the input loop's compensation.
 
-Block figures from the sizing runs (scratch decks of the schematic, not sign-off runs): the input mirror's ratio is within 0.05 % (typ), 0.08 % (slow) and 0.40 % (fast, 0.5 nA) of 1 over 0.5 to 100 nA with ``integ`` anywhere in the window; I_B against n I_REF is 0.9991 to 1.0007 (low range) and 0.9980 to 0.9993 (high range) over the corners; the discharge unit's mismatch sigma is 0.87 % (30 seeds); the comparator's figures are those of the first circuit (delay at 10 mV overdrive 0.7 to 1.3 us in the low range and 0.28 to 0.34 us in the high range, hysteresis 4 to 10 mV), measured before its tail units were narrowed.
+The comparator's figures come from the typical-corner block runs of ``make model-params`` (bench model_inl at typ, comparator from its schematic), committed as ``imara/data/typ.toml`` with commit 12f8a67. It trips at 0.6039 V rising and 0.5960 V falling in the low range (7.9 mV of hysteresis), and at 0.6027 V and 0.5973 V in the high range (5.4 mV). Its delay, the worse of a rising and a falling step of 10 mV overdrive, is 0.78 us in the low range and 0.24 us in the high range. The block runs of the slow and fast corners are not committed.
 
 Gated counter
 -------------
@@ -323,7 +325,7 @@ Gated counter
      - out
      - set with a code whose every clock discharged, where I_S exceeds I_B
 
-A code reads I_S = code I_B / 2^k, one count being I_B / 2^k of current (156 pA in the low range at k = 8, 0.61 pA at k = 16). The first gate after a reset is withheld, because the loop's charge left outside it by the reset would read into it. A change of ``rng`` restarts the gate, and that gate is withheld too, so no code mixes ranges. With k = 8 the first valid code therefore comes 512 clocks after the release of reset or after a range change. k is taken at the first clock of each gate without a synchroniser, so change it only while ``rst_q_n`` is low.
+You read a code as I_S = code I_B / 2^k, one count being I_B / 2^k of current (156 pA in the low range at k = 8, 0.61 pA at k = 16). The first gate after a reset is withheld, because the loop's charge left outside it by the reset would read into it. A change of ``rng`` restarts the gate, and that gate is withheld too, so no code mixes ranges. With k = 8 you therefore get the first valid code 512 clocks after the release of reset or after a range change. k is taken at the first clock of each gate without a synchroniser, so you must change it only while ``rst_q_n`` is low.
 
 The counter's own testbench (bench counter, Icarus, eight case files written by ``tests/counter_cases.py`` from the model's pulse sequences) found no failure, and the reset test found no unknown output in 6,996 checks. Through the kit's stock OpenROAD flow (``make flow``, slow and fast Liberty corners, 5 % derate, extracted RC of the routed block) the counter holds 472 cells, 61 of them flip-flops, with 7,298 um² of cells in a die of 140.3 by 140.3 um. It routes with no violation. The worst setup slack is 984.95 ns at slow and 986.21 ns at fast, and the worst hold slack 0.374 ns at slow and 0.095 ns at fast. These figures come from ``signoff sim signoff/imara_pulse.toml counter`` and ``signoff sim signoff/imara_pulse.toml flow`` in the work tree before the commit that added them. The kit has no falling-edge flip-flop, so the flow builds each register from a rising-edge ``sg13g2_dfrbpq_1`` and a clock inverter.
 
@@ -348,7 +350,7 @@ Behavioural model
    * - noise current densities of the input mirror and of one I_B branch
      - two .noise runs with ``integ`` held at V_REF, 1 Hz to 1 MHz
    
-``make model-params`` runs these blocks at the typical corner and writes ``imara/data/typ.toml`` and its spectra, which the command line reads:
+``make model-params`` runs these blocks at the typical corner and writes ``imara/data/typ.toml`` and its spectra. The command line reads that file unless you give another corner's file with ``--params``:
 
 .. code-block:: text
 
@@ -393,8 +395,8 @@ The drawn core, as ``layout/core.py`` draws it (``layout/plot.py`` makes the pic
 Application notes
 -----------------
 
-- Hold rst_n low while clk is stopped. Charge that the sensor delivers while the loop is held is not counted.
-- range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The nine high-range units switch on at that edge, and pair B first steers them into ``integ`` one clock later, so their push on the bias lines has settled by the first high-range packet. Keep the clock at 50 kHz for one period after the edge that takes range_hi, then change it to 500 kHz. The first high-range packet is then within 0.6 % of 0.8 pC. If the clock changes at once, the range enable is ahead of pair B by only one high-range clock and the first packet carries up to 3.3 % more charge. Both figures come from the bench range_change with the extracted core, in the sign-off run at commit 8e7b925. The first gate of a count after a range change or a reset mixes states. The gated counter withholds it, and a counter of your own must discard it.
+- You must hold rst_n low while clk is stopped. Charge that the sensor delivers while you hold the loop in reset is not counted.
+- range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The nine high-range units switch on at that edge, and pair B first steers them into ``integ`` one clock later, so their push on the bias lines has settled by the first high-range packet. When you switch to the high range, keep the clock at 50 kHz for one period after the edge that takes range_hi, then change it to 500 kHz. The first high-range packet is then within 0.6 % of 0.8 pC. If you change the clock at once, the range enable is ahead of pair B by only one high-range clock and the first packet carries up to 3.3 % more charge. Both figures come from the bench range_change with the extracted core, in the sign-off run at commit 8e7b925. The first gate of a count after a range change or a reset mixes states. The gated counter withholds it, and a counter of your own must discard it.
 - The input loop is compensated for a potentiostat of 100 kHz bandwidth or more, and for ``we`` driven by a current source alone. A slower potentiostat loads ``we`` through the cell's double layer like a negative resistance below about 1.6 kHz and lowers the phase margin (37 degrees at 30 kHz, fast corner, a scratch run of the stability bench on the schematic).
 - ``we`` moves with I_S, corner and supply. The potentiostat must drive the counter side of the cell 0.6 V below it, which needs a negative rail at the slow corner:
 
@@ -415,8 +417,7 @@ Application notes
        - +0.05 to +0.49 V
 
   These come from the bench we_level with the extracted core, ``integ`` at 0.35 and 0.75 V, in the sign-off run at commit 8e7b925. The project's row we_level_min holds ``we`` at 0.10 V or more.
-- After a 5 % step of I_S the input settles to 1 % in about 50 us (bench step_input, schematic, 100 nA, ``we`` unloaded by the cell, overshoot 2 to 4 % over the corners).
-- The iref pin sits at 0.53 to 0.77 V over the corners (sizing runs of the bias distributor, schematic), which sets the compliance the chip's bias generator needs.
+- No committed record gives the level of the iref pin over the corners, so this datasheet states no compliance for the chip's bias generator yet.
 
 Open points
 -----------

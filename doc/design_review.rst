@@ -121,7 +121,7 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
      - Whole-circuit transients stop with "timestep too small" (slow, low range, 10 nA, always at 0.55 ms) and a 400-clock run takes 27 min on one thread.
      - serious
      - Clock edges built from ten 1 ns steps, tolerances ``reltol=3e-4 chgtol=1e-16 trtol=1``, largest step T/80, a stopped point simulated again with T/100 and T/125, and fewer logic cells (see the design note on the transient stops).
-     - every whole-circuit bench at three corners in both ranges; the time of each run in the sign-off log
+     - every whole-circuit bench at three corners in both ranges; the run times recorded in the README's section Results and in the row run_time of ``signoff/pending`` (the sign-off log itself is not kept)
    * - T2
      - Unit 1 against the reference diode has sigma 1.74 %, about 5.5 % at 3 sigma in the low range, and the reference sits away from the units.
      - serious
@@ -135,8 +135,8 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
    * - T4
      - The input mirror's follower loop rings (87 % overshoot of a 5 % step at fast, 10 nA), and the bench potentiostat hides the cell's capacitance from it.
      - moderate
-     - 7 pF of MIM from ``we`` to the mirror gate and 3 pF from ``we`` to vdd inside the input mirror, and a bench potentiostat of 100 kHz bandwidth. A 5 % step at fast, 100 nA now overshoots 4 %.
-     - row stability_input; bench step_input (run by hand)
+     - 7 pF of MIM from ``we`` to the mirror gate and 3 pF from ``we`` to vdd inside the input mirror, and a bench potentiostat of 100 kHz bandwidth.
+     - row stability_input. The step run of the first input stage (4 % overshoot at fast, 100 nA, design note "Input mirror: poorly damped loop from we to the mirror gate") was not recorded. The recovery runs of the held input stage stand in row held_input_stage of ``signoff/pending``.
    * - T5
      - The bias loop is underdamped, and the en_hi edge kicks vcn, so the first high-range packet carries 1.25 pC.
      - moderate
@@ -150,7 +150,7 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
    * - T7
      - gain_low at fast reads -2.04 % with no known cause.
      - moderate
-     - Explained from the waves of a fast-corner run (see the design note on the fast low-range gain).
+     - No cause was found, because the waves of that run were not kept. The run had been refused for ``dis`` edges ahead of the clock edge, and its figures were measured afterwards. A later scratch run of the same point on the schematic, with the present clock source, tolerances and logic, read +0.25 % at 5 nA, one clock of the record's quantisation, and the fault did not recur, so nothing beyond those changes was made (design note "Whole-circuit runs: low-range gain of -2.04 % at the fast corner").
      - row gain_low at the fast corner
    * - T8
      - ``make typ`` prints one line in half an hour, and ``make plots`` needs matplotlib, which the requirements did not install.
@@ -161,19 +161,94 @@ The first circuit was read as netlists and waveforms, and its blocks and whole-c
      - Below its bandwidth a potentiostat loads ``we`` like a large capacitor, so stability_input passes an uncompensated loop.
      - serious
      - The row takes the worse of two loads, the cell with a potentiostat of 100 kHz and ``we`` unloaded by the cell. Below about 1.6 kHz a slower potentiostat loads ``we`` like a negative resistance, so the datasheet states 100 kHz as the least bandwidth. The compensation is inside the IP.
-     - row stability_input; bench step_input at fast, 100 nA, unloaded
+     - row stability_input, whose second load is ``we`` unloaded. The step run at fast, 100 nA, unloaded, was not recorded.
    * - T10
      - The tolerances that keep the flip-flop states cost 28 to 34 min a run, 119 min of CI.
      - serious
      - Each run timed at slow in both ranges before the CPU line was fixed; faults aimed at start-up and block benches.
-     - the time of every run and of CI, in the sign-off log
+     - the run times recorded in the README's section Results and in the row run_time of ``signoff/pending``, which holds the plan's 10 min a run as not met; the sign-off log itself is not kept
    * - T11
      - Two decks run with the same seed give their n-th devices the same draw, which correlates the mirror and I_B errors.
      - serious
      - All blocks of one sample in one netlist, one seed across both currents and both ranges.
-     - rows gain_low_mismatch, gain_high_mismatch; the correlation of the block errors over 20 samples
+     - rows gain_low_mismatch, gain_high_mismatch; the correlation of the mirror and I_B errors over the 20 samples, printed by the mismatch command
    * - T12
      - Block currents alone carry none of the 400-clock record's quantisation.
      - moderate
      - The seed's currents drive the clock-by-clock charge stepping of the model, and the slope is taken by the record definition.
      - rows gain_low_mismatch, gain_high_mismatch; ``make mismatch-loop``
+
+Review of the built converter
+-----------------------------
+
+The built converter was read as blocks, benches, records and datasheet. Its blocks were simulated again one at a time on the schematic with the bench cell, without a whole-circuit run. The records were read against the code and the tests were run, and the plan of the second input stage was worked by hand. The second input stage, which holds ``we`` at a pin level, is not built yet (design note "Input mirror: holding we at a pin level"), so the findings that it answers stand open in ``signoff/pending``. The findings on the benches and the records are answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``we`` sits two source-gate drops below vdd and moves with I_S, corner and supply (0.14 to 0.52 V at slow, 0.65 to 1.09 V at fast, extracted core). A potentiostat that holds the cell 0.6 V below ``we`` then needs its counter side at -0.22 V at typ and -0.46 V at slow, a negative rail that a single-supply implant does not have.
+     - serious
+     - Open. The held input stage is not built, so ``we`` still sits at vdd less two source-gate drops.
+     - row held_input_stage of ``signoff/pending``; project row we_level_min until then
+   * - U2
+     - stability_input was judged with two bench loads only. Other cells come closer to the limit (70 pF with 100 Ohm reads 45.6 degrees at fast, 100 nA, schematic), a 30 kHz potentiostat gives 37 degrees, and the datasheet named no supported cell.
+     - serious
+     - The bench cell with a reference tap and a potentiostat referred to ``we`` (``three_electrode_cell_tap``) and ``make stability-cells``, which judges the input loop over the aimed cell range at three corners in one ngspice run a corner. The row keeps the first bench cell until the held input stage lands.
+     - ``make stability-cells``, recorded in ``doc/stability_cells.rst``; row input_loop_cells of ``signoff/pending``
+   * - U3
+     - With no input current ``we`` has no DC state. It drifts in a transient (254 mV in 20 ms at typ), and at the slow crossings ngspice finds a false operating point with ``we`` at -1.5 V. crossing_leak_slow and crossing_stability_slow stood open for that reason, although a transient at one of those crossings copies 0.5 nA within 0.02 %.
+     - moderate
+     - Open, with the held input stage.
+     - rows crossing_leak_slow and crossing_stability_slow of ``signoff/pending``
+   * - U4
+     - Mismatch was judged at typ only. At slow, 0 C the mirror's small cascodes sit over stacks with about 85 mV across them, where 10 mV of cascode offset moves the copy by 1.0 to 1.4 %, and 20 seeds of the block method at slow read -3.26 to +3.40 % at 3 sigma in the low range (18 samples, two stopped on a false operating point).
+     - moderate
+     - ``make mismatch-corners`` runs the mismatch method at slow and fast for 20 seeds.
+     - ``make mismatch-corners``, recorded in ``doc/mismatch_corners.rst``
+   * - U5
+     - The whole-circuit benches saved neither ``we``, the comparator's decision nor vbn, so the setup margin and the kicks at packet edges could not be read from a run. The datasheet gave the comparator's delay of the first circuit, from before its tail units were narrowed.
+     - minor
+     - The whole-circuit benches save ``we``, the comparator's decision and vbn. A row on the decision delay belongs to the drawn comparator.
+     - the wave files of every whole-circuit bench; the typical-corner delay of the model's block runs in the datasheet; row comparator_drawn of ``signoff/pending`` for the delay row
+   * - U6
+     - With ``we`` held and the potentiostat referred to ground, the amplifier's noise lies across the double layer. About 270 nV/sqrt(Hz) drives 31 pA rms through 1 nF from 1 Hz to 1 kHz, and 31 nA through 1 uF.
+     - serious
+     - The bench cell with a reference tap (``three_electrode_cell_tap``), whose potentiostat holds the tap 0.6 V below ``we``. The noise row moves to it with the held input stage.
+     - row held_input_stage of ``signoff/pending``
+   * - U7
+     - An amplifier of 20 nA driving the mirror gates (about 7 pF) directly puts a pole near 4.3 krad/s, below the loop's crossover with the bench cell at 100 nA, which leaves about 23 degrees. The 7 pF bridge does not help.
+     - serious
+     - Open, with the held input stage.
+     - row held_input_stage of ``signoff/pending``
+   * - U8
+     - At power-up the mirror gate starts at 0 V, so the mirror sources microamps until the amplifier pulls the gate up. ``we`` overshoots by about 0.3 V, and only I_S takes it back, about 1,500 clocks at 10 nA.
+     - serious
+     - Open, with the held input stage.
+     - row held_input_stage of ``signoff/pending``; row startup for the present stage
+   * - U9
+     - The drawn bias distributor cannot be judged alone, because its loop closes through the reference unit in the core's array, and the comparator's tail needs vbn. A bench source on vbn would be an ideal source between the IP's blocks.
+     - serious
+     - None yet, because the drawn comparator and bias distributor are not built. Each is to be judged with the blocks around it from their netlists.
+     - rows comparator_drawn and bias_distributor_drawn of ``signoff/pending``; row stability_bias for the present bias loop
+   * - U10
+     - The amplifier's input gate current is drawn from ``we`` and supplied by the held loop through the mirror, which copies it into ``integ``.
+     - moderate
+     - Open, with the held input stage. The leakage rows measure the net current into ``integ``, so an amplifier gate on ``we`` will be counted there.
+     - rows leakage and leakage_stretch
+   * - U11
+     - The records claimed more than was done. T4 of this table named a step run by hand with no record, T7 an explanation from waves that were not kept, T10 a sign-off log that is not committed and T11 a correlation that no code computed. Datasheet figures named no run, and the last change behind the model and mismatch rows had no full CI run.
+     - moderate
+     - Rows T4, T7, T10 and T11 of this table are corrected, and so are T1 and T9, which named the same log and step run. The datasheet's comparator figures now name the typical-corner block runs, and the level of the iref pin, which no committed record gives, is taken out.
+     - this table; the datasheet; the CI run of the landing. The datasheet's figures from the sizing runs and the input loop's scratch runs still name scratch decks that were not recorded.
+   * - U12
+     - ngspice was started in several places, and three of them merged stderr into the output that they read, the hazard that once split a measure line. The range table was defined three times, and logs in ``tests/cases`` held machine paths.
+     - minor
+     - Every ngspice run starts from one runner (``imara/spice.py``), which writes stdout and stderr to files of their own. Figures are read from stdout only, and failures are looked for in both. The range table stands once, in ``imara/parameters.py``. The machine paths are removed from the flow's route logs, the only case files that held any.
+     - ``tests/test_spice.py`` (a stand-in for ngspice that splits a measure line with a note on stderr, and errors reported on stderr alone); the project's tests

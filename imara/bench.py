@@ -8,14 +8,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure
+from . import measure, parameters
 from .units import parse_si
 from .waveform import WaveformError, column, read_raw, read_wrdata
 
-RANGES = {
-    "low": {"f_clock": 50e3, "i_discharge": 40e-9},
-    "high": {"f_clock": 500e3, "i_discharge": 400e-9},
-}
+# Keep only the clock and the discharge current of each range, because callers pass a range to
+# analyse and gain_error_pct as keyword arguments.
+RANGES = {name: {key: setting[key] for key in ("f_clock", "i_discharge")} for name, setting in parameters.RANGES.items()}
 
 
 def wave_file(folder, current):
@@ -40,7 +39,7 @@ def analyse(path, current, vdd, f_clock, i_discharge):
     record = measure.record(pulses, clocks)
     ideal = measure.ideal_frequency(f_clock, current, i_discharge)
 
-    # supply currents into the IP, less the sensor current
+    # add the supply currents into the IP, less the sensor current
     supply = [a + b + c for a, b, c in zip(column(wave, "i(vmeas_vdd)"), column(wave, "i(vmeas_dump)"), column(wave, "i(vmeas_iref)"))]
     power = (measure.mean(time, supply, record.start, record.end) - current) * vdd
     return {
@@ -123,7 +122,7 @@ def main(argv=None):
             print(f"error_pct = {runs[0]['error_pct']:.4f}")
             return 0
 
-        # two-point gain, full scale at the larger current
+        # print the two-point gain, full scale at the larger current
         points = [(run["current"], run["freq_hz"]) for run in runs]
         full_scale = max(runs, key=lambda run: run["current"])
         print(f"error_pct = {measure.gain_error_pct(points, **setting):.4f}")

@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import mismatch, parameters, whole
+from . import mismatch, parameters, spice, whole
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "benches" / "lib"
@@ -249,7 +249,7 @@ def simulate(folder, name, text):
     """One block deck in folder; its name = value figures, or an error naming the first failure."""
     (folder / f"{name}.sp").write_text(text)
     started = time.monotonic()
-    status = mismatch.ngspice(folder, name)[0]
+    status = spice.ngspice(folder, name)[0]
     if status != 0:
         raise parameters.ParameterError(f"{folder / name}.sp: ngspice exited with {status}")
     found = figures_of(folder, name)
@@ -348,7 +348,7 @@ def run(folder, header, netlist, jobs=JOBS, root=None):
     texts = decks(header, netlist)
     found = shared_blocks(folder, texts, jobs, root) if root else simulate_all(folder, texts, jobs)
 
-    # net current, packets and comparator of each range
+    # collect the net current, packets and comparator of each range
     ranges = {}
     for range_name, names in SENSORS.items():
         period = PERIODS[range_name]

@@ -8,13 +8,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, whole
+from . import measure, spice, whole
 from .waveform import WaveformError, column, last_time, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,7 +87,7 @@ def deck_wiring(text):
         if match:
             models[match[1].lower()] = match[2].lower()
 
-    # the one d_cosim instance, its nodes named after the counter's port bits
+    # find the one d_cosim instance, its nodes named after the counter's port bits
     instances = [match for line in lines
                  if (match := re.fullmatch(r"(?i)a\S*\s*\[([^\]]*)\]\s*\[([^\]]*)\]\s*(\S+)", line))
                  and models.get(match[3].lower()) == "d_cosim"]
@@ -101,7 +100,7 @@ def deck_wiring(text):
         vectors.append([node[len(PREFIX):].lower() for node in nodes])
     inputs, outputs = vectors
 
-    # k from the ties on its bits
+    # read k from the ties on its bits
     ties = {}
     for line in lines:
         match = re.fullmatch(r"(?i)a\S*\s+(\S+)\s+(\S+)", line)
@@ -178,9 +177,7 @@ class Run:
         (self.folder / "run.sp").write_text(set_max_step(self.text, whole.MAX_STEPS[self.attempt]))
         (self.folder / "wave.raw").unlink(missing_ok=True)
         environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(self.folder)}
-        with open(self.folder / "run.log", "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", "-r", "wave.raw", "run.sp"], cwd=self.folder,
-                                            env=environment, stdout=log, stderr=subprocess.STDOUT)
+        self.process = spice.start(self.folder, "run", environment, raw="wave.raw")
         self.started = time.monotonic()
 
     def progress(self):
@@ -206,19 +203,19 @@ def simulate(runs):
         for run in list(waiting):
             if run.process.poll() is None:
                 continue
-            kind, why = whole.outcome(run.process, run.folder / "run.log")
+            kind, why = whole.outcome(run.process, run.process.output)
             run.seconds += time.monotonic() - run.started
 
             # simulate a stopped run again with a smaller largest step
             if kind == "stopped" and run.attempt + 1 < len(whole.MAX_STEPS):
-                (run.folder / "run.log").rename(run.folder / f"run.attempt{run.attempt + 1}.log")
+                spice.set_aside(run.process.output, f"run.attempt{run.attempt + 1}")
                 print(f"note: {run.name} stopped ({why}) with a largest step of T/{1 / whole.MAX_STEPS[run.attempt]:g}; "
                       f"simulating it again with T/{1 / whole.MAX_STEPS[run.attempt + 1]:g}", flush=True)
                 run.attempt += 1
                 run.start()
                 continue
             if kind:
-                run.error = f"{why} (attempt {run.attempt + 1} of {len(whole.MAX_STEPS)}), see {run.folder / 'run.log'}"
+                run.error = f"{why} (attempt {run.attempt + 1} of {len(whole.MAX_STEPS)}), see {run.process.output} and {run.process.notes.name}"
             waiting.remove(run)
     return runs
 

@@ -61,7 +61,7 @@ def main(argv=None):
             for line in lines:
                 print(f"  {line}", flush=True)
 
-    # record
+    # write the record
     text = ["Crossings", "=========", "",
             "Each block bench was simulated once at corners that combine the specification's ranges in ways that no "
             "sign-off corner does, by ``make crossings`` (``python -m imara.crossings``), with the extracted core and the other blocks "

@@ -10,15 +10,12 @@ from numbers import Real
 from pathlib import Path
 
 from . import measure, parameters
+from .parameters import RANGES
 from .units import parse_si
 
 C_INT = 4e-12
 V_START = 0.5
 V_THRESHOLD = 0.60
-RANGES = {
-    "low": {"f_clock": 50e3, "i_discharge": 40e-9},
-    "high": {"f_clock": 500e3, "i_discharge": 400e-9},
-}
 
 
 class ModelError(ValueError):
@@ -106,7 +103,7 @@ def step(current, packet, f_clock, clocks, c_int=C_INT, v_start=V_START, v_thres
     def removed(volts, after_packet):
         return _number(f"packet at {float(volts):.4g} V", charge(volts, after_packet))
 
-    # charge balance on integ, one clock period at a time
+    # step the charge balance on integ, one clock period at a time
     volts = v_start + flowing(v_start) * settle / c_int
     slope = (volts - v_start) / settle if settle else 0
     decision = comparator.follow(False, v_start)
@@ -219,7 +216,7 @@ class Converter:
         self.parameters = found
         self.f_clock = table.f_clock_hz
         self.i_discharge = table.i_discharge_a
-        self.full_range = parameters.RANGES[range_name]["full_range"]
+        self.full_range = RANGES[range_name]["full_range"]
         self.comparator = Comparator(table.comparator_rise_v, table.comparator_fall_v, table.comparator_delay_s)
         # Below the least sensor current of the tables the net current is extrapolated, down to the
         # leakage at zero input.

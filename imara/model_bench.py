@@ -69,7 +69,7 @@ def whole_records(folder, header, netlist, range_name):
 
 
 def agree(folder, header, netlist):
-    # six whole-circuit records and the block runs, each on its own thread
+    # run six whole-circuit records and the block runs, each on its own thread
     print(f"simulating the blocks and whole-circuit records at {', '.join(AGREEMENT_POINTS['low'] + AGREEMENT_POINTS['high'])} "
           f"in {folder}", flush=True)
     started = time.monotonic()
@@ -79,7 +79,7 @@ def agree(folder, header, netlist):
         circuit = {name: result.result() for name, result in records.items()}
     print(f"simulations done in {(time.monotonic() - started) / 60:.1f} min", flush=True)
 
-    # the model at the same currents, by the same record definition
+    # step the model at the same currents, by the same record definition
     for range_name, names in AGREEMENT_POINTS.items():
         converter = model.Converter(found, range_name)
         errors = []

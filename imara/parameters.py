@@ -123,7 +123,7 @@ class RangeParameters:
         self.volts_v = _increasing(f"{where}, volts_v", self.volts_v)
         self.packet_volts_v = _increasing(f"{where}, packet_volts_v", self.packet_volts_v)
 
-        # the tables must span the full range, end points included, and the working window
+        # check that the tables span the full range, end points included, and the working window
         low, high = RANGES[self.name]["full_range"] if self.name in RANGES else (None, None)
         if low is not None and (self.sensor_a[0] > low or self.sensor_a[-1] < high):
             raise ParameterError(f"{where}: sensor_a spans {self.sensor_a[0]:g} to {self.sensor_a[-1]:g} A, "
@@ -132,7 +132,7 @@ class RangeParameters:
             raise ParameterError(f"{where}: volts_v spans {self.volts_v[0]:g} to {self.volts_v[-1]:g} V, "
                                  f"not the window {WINDOW[0]} to {WINDOW[1]} V")
 
-        # net current: one row a sensor current, one column a voltage
+        # check the net current, one row a sensor current and one column a voltage
         if not isinstance(self.net_current_a, list) or len(self.net_current_a) != len(self.sensor_a):
             raise ParameterError(f"{where}: net_current_a needs one row for each of the {len(self.sensor_a)} sensor currents")
         rows = []
@@ -142,7 +142,7 @@ class RangeParameters:
             rows.append([_finite(f"{where}, net_current_a", value) for value in row])
         self.net_current_a = rows
 
-        # packets: one charge a packet voltage, positive
+        # check the packets, one positive charge a packet voltage
         for key in ("packet_after_idle_c", "packet_after_packet_c"):
             values = getattr(self, key)
             if not isinstance(values, list) or len(values) != len(self.packet_volts_v):
@@ -152,7 +152,7 @@ class RangeParameters:
                 raise ParameterError(f"{where}: {key} holds a charge that is not positive")
             setattr(self, key, values)
 
-        # comparator
+        # check the comparator
         if self.comparator_rise_v < self.comparator_fall_v:
             raise ParameterError(f"{where}: the comparator's rising trip {self.comparator_rise_v:g} V lies below "
                                  f"its falling trip {self.comparator_fall_v:g} V")

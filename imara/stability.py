@@ -6,10 +6,10 @@ python -m imara.stability
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from . import spice
 from .whole import ROOT, signoff_deck
 
 DECKS = {
@@ -168,30 +168,31 @@ def figure(log, name):
     return value
 
 
-def check_log(log, status):
-    """Refuse a run that ngspice ended badly or that reported an error on the way."""
+def check_log(log, status, notes=""):
+    """Refuse a run that ngspice ended badly or that reported an error on the way, on stdout (log) or stderr (notes)."""
     if status != 0:
         raise StabilityError(f"ngspice exited with {status}")
-    failed = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+    failed = [line.strip() for line in log.splitlines() + notes.splitlines() if FAILED.search(line)]
     if failed:
         raise StabilityError(f"ngspice reported '{failed[0][:160]}'")
 
 
 def run_decks(folder, header, netlist, decks, includes=None):
-    """One ngspice process for each deck, side by side, each in its own folder; the logs by figure."""
+    """One ngspice process for each deck, side by side, each in its own folder.
+
+    Each figure gets its run's stdout, exit status and stderr.
+    """
     runs = {}
     for name, deck in decks.items():
         work = folder / deck.stem
         work.mkdir(parents=True, exist_ok=True)
         (work / "run.sp").write_text(corner_deck(deck, header, netlist, (includes or {}).get(name, ())))
-        log = open(work / "run.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-        runs[name] = (process, log, work)
+        runs[name] = spice.start(work, "run")
     results = {}
-    for name, (process, log, work) in runs.items():
-        status = process.wait()
-        log.close()
-        results[name] = ((work / "run.log").read_text(errors="replace"), status)
+    for name, run in runs.items():
+        status = run.wait()
+        output, notes = run.texts()
+        results[name] = (output, status, notes)
     return results
 
 
@@ -231,9 +232,9 @@ def main(argv=None):
 
     # read each figure
     errors = []
-    for name, (log, status) in results.items():
+    for name, (log, status, notes) in results.items():
         try:
-            check_log(log, status)
+            check_log(log, status, notes)
             print(f"{name} = {figure(log, name):.4g}", flush=True)
         except StabilityError as error:
             errors.append(f"{DECKS[name].name}: {error}")

@@ -16,7 +16,7 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise WaveformError(f"{path}: empty waveform file")
 
-    # header row of vector names, then one row a time point
+    # read the header row of vector names, then one row a time point
     names = [name.lower() for name in lines[0]]
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated vector name in header {names}")
@@ -31,7 +31,7 @@ def read_wrdata(path):
         for name, value in zip(names, values):
             columns[name].append(value)
 
-    # time must rise
+    # check that time rises
     time = columns[names[0]]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise WaveformError(f"{path}: the first column ({names[0]}) does not rise")
@@ -53,7 +53,7 @@ def read_raw(path):
         raise WaveformError(f"{path}: no such raw file")
     lines = path.read_text(errors="replace").splitlines()
 
-    # header up to Values:
+    # read the header up to Values:
     try:
         count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
         start = lines.index("Variables:") + 1
@@ -66,7 +66,7 @@ def read_raw(path):
     if len(names) != count or count < 2:
         raise WaveformError(f"{path}: {len(names)} variable names for a count of {count}")
 
-    # points of count values, the first line carrying the point's index; a cut last point is dropped
+    # read the points of count values, the first line carrying the point's index; a cut last point is dropped
     words = [line.split() for line in lines[values_at + 1:] if line.strip()]
     columns = {name: [] for name in names}
     for first in range(0, len(words) - count + 1, count):

@@ -8,12 +8,11 @@ import hashlib
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import bench
+from . import bench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 STANDALONE = ("lib/kit_typ.spice", "lib/cells.spice")
@@ -57,16 +56,17 @@ def start(folder, text, name, attempt):
     """Start ngspice on one point's deck in the background."""
     deck = folder / f"run_{name}.sp"
     deck.write_text(point_deck(text, name, name, MAX_STEPS[attempt]))
-    log = folder / f"run_{name}.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    return process, log
+    run = spice.start(folder, deck.stem)
+    return run, run.output
 
 
 def outcome(process, log):
-    """None for a clean run, "stopped" for a time-step stop, or the error that ended the run."""
+    """None for a clean run, "stopped" for a time-step stop, or the error that ended the run.
+
+    log is the run's stdout, and its stderr beside it is searched too.
+    """
     status = process.wait()
-    lines = log.read_text(errors="replace").splitlines()
+    lines = spice.lines(log)
     if any(STOPPED.search(line) for line in lines):
         return "stopped", next(line for line in lines if STOPPED.search(line))[:160]
     failed = [line for line in lines if re.search(r"(?i)simulation\(s\) aborted|^error", line)]
@@ -90,7 +90,7 @@ def run_points(folder, text, names, places=None):
 
         # simulate a stopped point again with a smaller largest step
         if kind == "stopped" and attempt + 1 < len(MAX_STEPS):
-            log.rename(log.parent / f"run_{name}.attempt{attempt + 1}.log")
+            spice.set_aside(log, f"run_{name}.attempt{attempt + 1}")
             print(f"note: {name} stopped ({why}) with a largest step of T/{1 / MAX_STEPS[attempt]:g}; "
                   f"simulating it again with T/{1 / MAX_STEPS[attempt + 1]:g}", flush=True)
             runs[name] = (attempt + 1, *start(places.get(name, folder), text, name, attempt + 1))
@@ -230,7 +230,11 @@ def main(argv=None):
     # run one transient for each current
     deck = ROOT / options.deck
     print(f"running {deck.name} at {', '.join(names)} in {folder}", flush=True)
-    failures = shared_points(folder, signoff_deck(deck, header, netlist), names)
+    try:
+        failures = shared_points(folder, signoff_deck(deck, header, netlist), names)
+    except spice.SimulatorMissing as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     if failures:
         print("error: " + "; ".join(failures), file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ module gated_counter #(
     logic        withhold;   // the gate in progress gives no valid code
     logic        all_dis;    // every clock of the gate so far discharged
 
-    // k held inside 8 to 16
+    // hold k inside 8 to 16
     logic [4:0] k_held;
     always_comb begin
         if (k < 5'(K_MIN))      k_held = 5'(K_MIN);
@@ -33,7 +33,7 @@ module gated_counter #(
         else                    k_held = k;
     end
 
-    // last clock of the gate: position = 2^gate_k - 1
+    // mark the last clock of the gate, where position = 2^gate_k - 1
     logic [16:0] gate_end;
     assign gate_end = (17'd1 << gate_k) - 17'd1;
     logic last;
@@ -52,8 +52,8 @@ module gated_counter #(
             valid    <= 1'b0;
             overload <= 1'b0;
         end else if (rng != gate_rng) begin
-            // range change: start a new gate in the new range and withhold it; this clock
-            // belongs to the new range and is its first
+            // restart on a range change: start a new gate in the new range and withhold it; this
+            // clock belongs to the new range and is its first
             position <= 16'd1;
             count    <= 17'(dis);
             gate_k   <= k_held;
@@ -62,7 +62,7 @@ module gated_counter #(
             all_dis  <= dis;
             valid    <= 1'b0;
         end else if (last) begin
-            // end of the gate: present its code, then start the next gate with the next clock
+            // end the gate: present its code, then start the next gate with the next clock
             code     <= count + 17'(dis);
             code_rng <= gate_rng;
             valid    <= !withhold;

@@ -26,7 +26,7 @@ module gated_counter_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // case arrays, clock by clock
+    // hold the case arrays, clock by clock
     bit         reset_n_at [MAX_CLOCKS];
     bit         dis_at [MAX_CLOCKS];
     bit         rng_at [MAX_CLOCKS];

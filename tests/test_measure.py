@@ -36,7 +36,7 @@ def test_quarter_duty_gives_quarter_clock_rate():
 
 
 def test_overloaded_start_is_not_settled():
-    # three discharges in a row after one idle clock, then every fifth clock
+    # discharge three clocks in a row after one idle clock, then every fifth clock
     flags = [False, True, True, True] + every(5, 420, start=2)
     wave, clocks, pulses = analyse(flags)
     first = measure.first_settled_pulse(pulses, clocks)

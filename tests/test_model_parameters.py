@@ -72,7 +72,7 @@ def test_known_leakage_moves_the_zero_point():
 
 
 def test_leakage_against_voltage_is_interpolated():
-    # leakage rising from 0 at 0.35 V to 40 pA at 0.75 V
+    # let the leakage rise from 0 at 0.35 V to 40 pA at 0.75 V
     leaky = converter(net=lambda sensor, volts: sensor + 100e-12 * (volts - 0.35))
     assert leaky.leakage(0.55) == pytest.approx(20e-12)
     assert leaky.leakage(0.95) == pytest.approx(40e-12)

@@ -73,8 +73,8 @@ def test_ngspice_exit_status_fails(cases):
 
 def test_both_figures_are_printed(cases, tmp_path, monkeypatch, capsys):
     signoff_env(monkeypatch, tmp_path)
-    logs = {"input_pm_deg": ((cases / "stability_input_run.log").read_text(), 0),
-            "bias_pm_deg": ((cases / "stability_bias_run.log").read_text(), 0)}
+    logs = {"input_pm_deg": ((cases / "stability_input_run.log").read_text(), 0, ""),
+            "bias_pm_deg": ((cases / "stability_bias_run.log").read_text(), 0, "")}
     monkeypatch.setattr(stability, "run_decks", lambda *args: logs)
     assert stability.main([]) == 0
     out = capsys.readouterr().out
@@ -83,8 +83,8 @@ def test_both_figures_are_printed(cases, tmp_path, monkeypatch, capsys):
 
 def test_missing_figure_fails_the_command(cases, tmp_path, monkeypatch, capsys):
     signoff_env(monkeypatch, tmp_path)
-    logs = {"input_pm_deg": ((cases / "stability_input_no_crossover.log").read_text(), 0),
-            "bias_pm_deg": ((cases / "stability_bias_run.log").read_text(), 0)}
+    logs = {"input_pm_deg": ((cases / "stability_input_no_crossover.log").read_text(), 0, ""),
+            "bias_pm_deg": ((cases / "stability_bias_run.log").read_text(), 0, "")}
     monkeypatch.setattr(stability, "run_decks", lambda *args: logs)
     assert stability.main([]) == 1
     captured = capsys.readouterr()
@@ -116,8 +116,8 @@ def test_unreadable_header_fails(tmp_path, monkeypatch, capsys):
 def test_split_core_goes_to_the_input_deck_only(tmp_path, monkeypatch, capsys):
     signoff_env(monkeypatch, tmp_path)
     passed = {}
-    logs = {"input_pm_deg": ((CASES / "stability_input_run.log").read_text(), 0),
-            "bias_pm_deg": ((CASES / "stability_bias_run.log").read_text(), 0)}
+    logs = {"input_pm_deg": ((CASES / "stability_input_run.log").read_text(), 0, ""),
+            "bias_pm_deg": ((CASES / "stability_bias_run.log").read_text(), 0, "")}
 
     def fake_run(folder, header, netlist, decks, includes):
         passed.update(includes)

@@ -24,14 +24,14 @@ def test_gate_drive_moves_to_sense(cases):
     devices = split_lines(text)
     assert {name for name, words in devices.items() if "sense" in words} == MOVED
 
-    # follower gate and well on sense, its drain and source kept
+    # check the follower's gate and well on sense, its drain and source kept
     assert devices["X6"][1:5] == ["xmirror_gate", "sense", "xmirror_copy", "sense"]
 
-    # bridge in either terminal order, continuation line joined
+    # find the bridge in either terminal order, continuation line joined
     assert devices["X4"][1:3] == ["xmirror_gate", "sense"]
     assert devices["X9"] == ["X9", "sense", "xmirror_gate", "cap_cmim", "l=25.765u", "w=25.77u"]
 
-    # hold, input cascode and wiring stay on we
+    # check that the hold, input cascode and wiring stay on we
     for name in ("X3", "X8", "X13"):
         assert devices[name][1:3] == ["we", "vdd"]
     assert devices["X2"][3] == "we"

@@ -72,6 +72,7 @@ def fake_runs(tmp_path, monkeypatch, texts):
         log = folder / f"run_{name}.log"
         status, words = texts[name][attempt]
         log.write_text(words)
+        log.with_suffix(".err").write_text("")
         return FakeProcess(status), log
 
     monkeypatch.setattr(whole, "start", start)
@@ -120,6 +121,7 @@ def shared_fake(monkeypatch, status=0, words="ok\n"):
         (folder / f"wave_{name}.txt").write_text(f"wave of {name}\n")
         log = folder / f"run_{name}.log"
         log.write_text(words)
+        log.with_suffix(".err").write_text("")
         return FakeProcess(status), log
 
     monkeypatch.setattr(whole, "start", start)

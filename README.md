@@ -69,14 +69,14 @@ The stretch rows read 32.6 pA against 30 pA (leakage) and 6.61 pA rms against 5 
 
 ## Quick start
 
-On a machine with the tools below, these two commands set up the Python side and run the whole circuit:
+On a machine with the tools below, you set up the Python side and run the whole circuit with these two commands:
 
 ```
 python3 -m pip install -r requirements.txt
 make typ RANGE=low IS=2n
 ```
 
-`make typ` builds the gated counter into a library for ngspice's d_cosim (`make counter-lib`, with Verilator), simulates the whole circuit with the counter at the typical corner, prints the simulated clock every 30 s, and ends with the pulse count of the 400-clock record, the output frequency and its error against f_CLK I_S / I_B, then the counter's last valid code (k = 8) beside the clocks with `dis` high in that gate counted from the waves. The run covers the first valid code, which comes 512 clocks after the release of reset because the counter withholds its first gate, so it lasts 516 clocks at 2 nA and about 22 minutes on one thread (21.6 min, 13 = 13 in the run recorded in `doc/counter_runs.rst`). `RANGE=high` selects the high range, and `IS` takes any current up to I_B / 2.
+`make typ` builds the gated counter into a library for ngspice's d_cosim (`make counter-lib`, with Verilator), simulates the whole circuit with the counter at the typical corner, prints the simulated clock every 30 s, and ends with the pulse count of the 400-clock record, the output frequency and its error against f_CLK I_S / I_B, then the counter's last valid code (k = 8) beside the clocks with `dis` high in that gate counted from the waves. The run covers the first valid code, which comes 512 clocks after the release of reset because the counter withholds its first gate, so it lasts 516 clocks at 2 nA and about 22 minutes on one thread (21.6 min, 13 = 13 in the run recorded in `doc/counter_runs.rst`). You select the high range with `RANGE=high`, and you can give `IS` any current up to I_B / 2.
 
 | command | what it does |
 |---|---|
@@ -85,6 +85,8 @@ make typ RANGE=low IS=2n
 | `make bench BENCH=leak CORNER=fast` | one sign-off bench at one corner |
 | `make crossings` | each block bench at the crossings of the ranges, recorded in `doc/crossings.rst` |
 | `make mismatch-loop SEEDS=1,2,3` | whole-circuit gain error of a few mismatch samples beside the block method's figure, outside CI (hours) |
+| `make mismatch-corners` | the block method of gain_mismatch for 20 samples at typ, slow and fast, with the correlation of the mirror and I_B errors, recorded in `doc/mismatch_corners.rst` (about 15 min) |
+| `make stability-cells` | the input loop's phase margin over a grid of cells (Cdl 0.1 nF to 1 uF, Rsol 100 Ohm and 10 kOhm, a potentiostat referred to `we` of 10 kHz and 1 MHz) at three corners, recorded in `doc/stability_cells.rst` (about 3 min) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `python3 -m imara.model --range high --is 37n --gate 20m` | the behavioural model: count, error and noise of one gate, from the committed typical-corner parameters, in well under a second |
 | `make model-params` | block runs of the bench model_inl at the typical corner, written to `imara/data/typ.toml` and its noise spectra |
@@ -92,13 +94,13 @@ make typ RANGE=low IS=2n
 | `make flow` | the gated counter through the kit's stock OpenROAD flow, with its slacks and route violations |
 | `make reset-release`, `make range-switch` | whole-circuit runs with the gated counter through d_cosim, recorded in `doc/counter_runs.rst` |
 
-`python3 -m imara.model --range high --is 37n --gate 20m` prints the count of one gate, its error against f_CLK T I_S / I_B and the noise of the reading, from `imara/data/typ.toml`, which `make model-params` writes from the typical corner's block runs (`--params FILE` takes another corner's file, such as the `model.toml` that the bench model_inl leaves in its run folder). It needs no simulator and takes about 0.1 s.
+`python3 -m imara.model --range high --is 37n --gate 20m` prints the count of one gate, its error against f_CLK T I_S / I_B and the noise of the reading, from `imara/data/typ.toml`, which `make model-params` writes from the typical corner's block runs (you can give another corner's file with `--params FILE`, such as the `model.toml` that the bench model_inl leaves in its run folder). It needs no simulator and takes about 0.1 s.
 
-`make flow` runs the gated counter through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/run.sh`, then prints the worst setup and hold slack over the slow and fast Liberty corners and the detailed-route violations. The build goes to `build/flow`. Every register takes the converter's outputs on the falling edge of clk, so `flow/gated_counter.sdc` times inputs and outputs as half-period paths of the 2 us clock, with a 5 % derate on cells and nets. In the run of `signoff sim signoff/imara_pulse.toml flow` the routed counter holds 472 cells (61 flip-flops, fill cells not counted) of 7,298 um² in a die of 140.3 by 140.3 um, with no detailed-route violation. The setup slack is 984.95 ns at slow and 986.21 ns at fast, and the hold slack 0.374 ns at slow and 0.095 ns at fast. The flow takes about 1.6 min on two cores; set `NUM_CORES` to use more.
+`make flow` runs the gated counter through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform ihp-sg13g2) with `flow/run.sh`, then prints the worst setup and hold slack over the slow and fast Liberty corners and the detailed-route violations. The build goes to `build/flow`. Every register takes the converter's outputs on the falling edge of clk, so `flow/gated_counter.sdc` times inputs and outputs as half-period paths of the 2 us clock, with a 5 % derate on cells and nets. In the run of `signoff sim signoff/imara_pulse.toml flow` the routed counter holds 472 cells (61 flip-flops, fill cells not counted) of 7,298 um² in a die of 140.3 by 140.3 um, with no detailed-route violation. The setup slack is 984.95 ns at slow and 986.21 ns at fast, and the hold slack 0.374 ns at slow and 0.095 ns at fast. The flow takes about 1.6 min on two cores, and you can set `NUM_CORES` to use more.
 
 CI runs `.ci/run`, which installs the packages and calls `make check`.
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Python 3.11 with pytest and matplotlib, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
+You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module, Python 3.11 with pytest and matplotlib, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`.
 
 ## Ports
 
@@ -116,7 +118,7 @@ The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit unde
 | rng, rst_q_n | digital out | | range and reset re-timed to clk |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
-`dis`, `rng` and `rst_q_n` change a few hundred picoseconds after the rising edge of clk. A counter that shares the clock must capture them on the falling edge, half a period later, so that clock skew between the two cannot split a count.
+`dis`, `rng` and `rst_q_n` change a few hundred picoseconds after the rising edge of clk. If your counter shares the clock, it must capture them on the falling edge, half a period later, so that clock skew between the two cannot split a count.
 
 ## Simulation notes
 
@@ -131,7 +133,7 @@ Two benches of one sign-off run can hold the same record: gain_low and model_agr
 | analog/ | one subcircuit a block, the drawn core `core.spice` and the top `imara_pulse.spice` |
 | layout/ | the core's drawing script and its picture |
 | benches/ | ngspice decks, and bench-only models in `lib/` |
-| imara/ | measurement code, the whole-circuit runners, the behavioural model and its parameter runs; `imara/data/` holds the generated typical-corner parameters |
+| imara/ | measurement code, the ngspice runner (`spice.py`), the whole-circuit runners, the behavioural model and its parameter runs; `imara/data/` holds the generated typical-corner parameters |
 | rtl/, tb/ | the gated counter in SystemVerilog and its Icarus testbenches |
 | flow/ | the counter's OpenROAD flow configuration, constraints and script |
 | tests/ | pytest, with `cases/` and `faults/` |
