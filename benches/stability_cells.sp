@@ -73,7 +73,7 @@ foreach current 0.5n 10n 100n
         let ratio_c = i(vhold_c)/$current
         let ratio_r = i(vhold_r)/$current
         let split_mv = abs(v(we_c) - v(we_r))*1e3
-        echo level $label: we $&v(we_c) V counter $&v(xcell_c.counter) V
+        echo level $label: we $&v(we_c) V counter $&v(xcell_c.counter) V iref $&v(iref_c) V
         if abs(ratio_c - 1) > 0.02 or abs(ratio_r - 1) > 0.02 or split_mv > 0.1
           echo point $label: bias wrong, out/I_S $&ratio_c split $&split_mv mV
           set failed = 1

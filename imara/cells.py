@@ -28,7 +28,7 @@ RESISTANCES = ("100", "10k")
 BANDWIDTHS = ("10k", "1meg")
 SECTIONS = (("MOSlv", "mos"), ("MOShv", "mos"), ("RES", "res"), ("CAP", "cap"), ("HBT", "hbt"), ("DIO", "dio"))
 POINT = re.compile(r"^point cell cdl=(\S+) rsol=(\S+) gbw=(\S+) is=(\S+): (.*)$")
-LEVEL = re.compile(r"^level cell cdl=(\S+) rsol=(\S+) gbw=(\S+) is=(\S+): we (\S+) V counter (\S+) V$")
+LEVEL = re.compile(r"^level cell cdl=(\S+) rsol=(\S+) gbw=(\S+) is=(\S+): we (\S+) V counter (\S+) V iref (\S+) V$")
 MARGIN = re.compile(r"^crossover (\S+) Hz margin (\S+) deg$")
 
 
@@ -64,7 +64,7 @@ def header(corner):
 
 
 def parse(log):
-    """Each grid point's margin (None where the run gave none) and the levels of we and the counter electrode."""
+    """Each grid point's margin (None where the run gave none) and the levels of we, the counter electrode and iref."""
     points, levels, problems = {}, {}, []
     for line in log.splitlines():
         line = line.strip()
@@ -72,7 +72,7 @@ def parse(log):
         if match:
             key = tuple(word.lower() for word in match.groups()[:4])
             try:
-                levels[key] = (float(match[5]), float(match[6]))
+                levels[key] = (float(match[5]), float(match[6]), float(match[7]))
             except ValueError:
                 raise CellsError(f"unreadable level line '{line[:120]}'") from None
             continue
@@ -161,12 +161,14 @@ def record(results, command, commit):
         least = worst(points)
         we_values = [level[0] for level in levels.values()]
         counter_values = [level[1] for level in levels.values()]
+        iref_values = [level[2] for level in levels.values()]
         lines += [name, "-" * len(name), ""]
         lines.append(f"Simulated in {seconds / 60:.1f} min. Least margin {least[0]:.1f} deg at cdl={least[1][0]}, rsol={least[1][1]}, "
                      f"gbw={least[1][2]}, I_S={least[1][3]}." if least else "No point gave a margin.")
         if we_values:
             lines.append(f"``we`` sits at {min(we_values):.3f} to {max(we_values):.3f} V and the counter electrode at "
-                         f"{min(counter_values):.3f} to {max(counter_values):.3f} V over the grid.")
+                         f"{min(counter_values):.3f} to {max(counter_values):.3f} V over the grid, and the iref pin at "
+                         f"{min(iref_values):.3f} to {max(iref_values):.3f} V (low range, discharge mirror idle).")
         lines += ["", table(name, points)]
         if problems:
             lines += ["Points without a margin:", ""] + [f"- {problem}" for problem in problems] + [""]

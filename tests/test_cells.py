@@ -16,7 +16,7 @@ def grid_log(margin=60.0, skip=None, override=None):
         if key == skip:
             continue
         label = f"cell cdl={capacitance} rsol={resistance} gbw={bandwidth} is={current}"
-        lines.append(f"level {label}: we 0.75 V counter 0.149 V")
+        lines.append(f"level {label}: we 0.75 V counter 0.149 V iref 0.61 V")
         text = (override or {}).get(key, f"crossover 1000 Hz margin {margin} deg")
         lines.append(f"point {label}: {text}")
     return "\n".join(lines) + "\n"
@@ -27,7 +27,7 @@ def test_parse_reads_every_point():
     points, levels, problems = cells.parse(grid_log(55.5))
     assert len(points) == 48 and not problems
     assert points[("1n", "10k", "1meg", "100n")] == (1000.0, 55.5)
-    assert levels[("0.1n", "100", "10k", "0.5n")] == (0.75, 0.149)
+    assert levels[("0.1n", "100", "10k", "0.5n")] == (0.75, 0.149, 0.61)
 
 
 # a point without a margin stays in as a miss
@@ -98,3 +98,9 @@ def test_record_lists_misses():
     text = cells.record({"typ": (points, levels, problems, 150.0)}, "make stability-cells", "abc1234")
     assert "no margin" in text and "Points without a margin" in text and "abc1234" in text
     assert "Least margin 60.0 deg" in text
+
+
+def test_parse_refuses_a_garbled_level():
+    log = grid_log().replace("we 0.75 V counter 0.149 V iref 0.61 V", "we 0.75 V counter 0,149 V iref 0.61 V", 1)
+    with pytest.raises(cells.CellsError, match="unreadable level"):
+        cells.parse(log)
