@@ -397,7 +397,7 @@ Application notes
 
 - You must hold rst_n low while clk is stopped. Charge that the sensor delivers while you hold the loop in reset is not counted.
 - range_hi is taken at the next rising clock edge, so a packet in flight is never cut. The nine high-range units switch on at that edge, and pair B first steers them into ``integ`` one clock later, so their push on the bias lines has settled by the first high-range packet. When you switch to the high range, keep the clock at 50 kHz for one period after the edge that takes range_hi, then change it to 500 kHz. The first high-range packet is then within 0.6 % of 0.8 pC. If you change the clock at once, the range enable is ahead of pair B by only one high-range clock and the first packet carries up to 3.3 % more charge. Both figures come from the bench range_change with the extracted core, in the sign-off run at commit 8e7b925. The first gate of a count after a range change or a reset mixes states. The gated counter withholds it, and a counter of your own must discard it.
-- The input loop is compensated for a potentiostat of 100 kHz bandwidth or more, and for ``we`` driven by a current source alone. A slower potentiostat loads ``we`` through the cell's double layer like a negative resistance below about 1.6 kHz and lowers the phase margin (37 degrees at 30 kHz, fast corner, a scratch run of the stability bench on the schematic).
+- The input loop is compensated for a potentiostat of 100 kHz bandwidth or more that follows ``we`` through 100 kOhm, and for ``we`` driven by a current source alone (row stability_input). A potentiostat that holds a reference tap at a fixed level below ``we`` is a harder load: below its bandwidth the cell then loads ``we`` like a negative conductance of w² Cdl / (2 pi gbw). ``make stability-cells`` measures the input loop with such a cell over Cdl of 0.1 nF to 1 uF, Rsol of 100 Ohm and 10 kOhm and potentiostats of 10 kHz and 1 MHz, at 0.5, 10 and 100 nA (``doc/stability_cells.rst``, extracted core). At every corner two cells of the grid keep 45 degrees at every current, both with the 1 MHz potentiostat: a 0.1 nF electrode (57.5 degrees or more) and a 1 uF electrode behind 10 kOhm (73.1 degrees or more). The least margin over the grid is 1.0 degree (1 uF, 100 Ohm, 10 kHz, 10 nA). No other cell is supported yet with such a potentiostat.
 - ``we`` moves with I_S, corner and supply. The potentiostat must drive the counter side of the cell 0.6 V below it, which needs a negative rail at the slow corner:
 
   .. list-table::
@@ -417,7 +417,7 @@ Application notes
        - +0.05 to +0.49 V
 
   These come from the bench we_level with the extracted core, ``integ`` at 0.35 and 0.75 V, in the sign-off run at commit 8e7b925. The project's row we_level_min holds ``we`` at 0.10 V or more.
-- No committed record gives the level of the iref pin over the corners, so this datasheet states no compliance for the chip's bias generator yet.
+- The iref pin sits at 0.654 V at typ, 0.767 V at slow and 0.527 V at fast, in the low range with the discharge mirror idle (the operating points of ``make stability-cells``, extracted core). Your bias generator must supply 40 nA at these levels with an output resistance of 100 GOhm or more, the value the benches use.
 
 Open points
 -----------

@@ -210,8 +210,8 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U4
      - Mismatch was judged at typ only. At slow, 0 C the mirror's small cascodes sit over stacks with about 85 mV across them, where 10 mV of cascode offset moves the copy by 1.0 to 1.4 %, and 20 seeds of the block method at slow read -3.26 to +3.40 % at 3 sigma in the low range (18 samples, two stopped on a false operating point).
      - moderate
-     - ``make mismatch-corners`` runs the mismatch method at slow and fast for 20 seeds.
-     - ``make mismatch-corners``, recorded in ``doc/mismatch_corners.rst``
+     - ``make mismatch-corners`` runs the mismatch method at typ, slow and fast for 20 seeds and prints the correlation of the mirror and I_B errors. A sample whose packets differ by more than 1 % is refused, because its baseline was taken before the current into ``integ`` settled. At slow 4 of 20 samples give no value, each an operating point of the input mirror that is false or had not settled, the failure that U3 traces to ``we`` without a DC state. The cascodes are not resized before the held input stage lands, because it changes their bias.
+     - ``make mismatch-corners``, recorded in ``doc/mismatch_corners.rst``; row mismatch_corner_samples of ``signoff/pending``
    * - U5
      - The whole-circuit benches saved neither ``we``, the comparator's decision nor vbn, so the setup margin and the kicks at packet edges could not be read from a run. The datasheet gave the comparator's delay of the first circuit, from before its tail units were narrowed.
      - minor
@@ -245,8 +245,8 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U11
      - The records claimed more than was done. T4 of this table named a step run by hand with no record, T7 an explanation from waves that were not kept, T10 a sign-off log that is not committed and T11 a correlation that no code computed. Datasheet figures named no run, and the last change behind the model and mismatch rows had no full CI run.
      - moderate
-     - Rows T4, T7, T10 and T11 of this table are corrected, and so are T1 and T9, which named the same log and step run. The datasheet's comparator figures now name the typical-corner block runs, and the level of the iref pin, which no committed record gives, is taken out.
-     - this table; the datasheet; the CI run of the landing. The datasheet's figures from the sizing runs and the input loop's scratch runs still name scratch decks that were not recorded.
+     - Rows T4, T7, T10 and T11 of this table are corrected, and so are T1 and T9, which named the same log and step run. The datasheet's comparator figures name the typical-corner block runs, the level of the iref pin and the potentiostat note name ``make stability-cells``, and the figures of unrecorded sizing and step runs are taken out.
+     - this table; the datasheet, whose figures from sizing runs and scratch runs are taken out or replaced by the records of ``make stability-cells`` and ``make model-params``; the CI run of the landing
    * - U12
      - ngspice was started in several places, and three of them merged stderr into the output that they read, the hazard that once split a measure line. The range table was defined three times, and logs in ``tests/cases`` held machine paths.
      - minor

@@ -796,11 +796,16 @@ def record(runs, rows, limits, commit, changed, made_by, simulation=None):
     def spans(row):
         return f"{row.gain.low:+.2f} to {row.gain.high:+.2f} %"
 
+    if failures:
+        verdict = (f"Of the {count * len(runs)} samples, {len(failures)} gave no value (see Failed samples), so the figures below "
+                   "cover only the samples that gave one and do not show the design within the limit. ")
+    else:
+        verdict = "Every sample gave a value. "
     if outside:
-        verdict = "At 3 sigma, " + joined(f"{where(row)} ({spans(row)})" for row in outside)
+        verdict += "At 3 sigma, " + joined(f"{where(row)} ({spans(row)})" for row in outside)
         verdict += f" {'lies' if len(outside) == 1 else 'lie'} outside the specification's {limit_text(*limits[outside[0].range_name])}."
     else:
-        verdict = (f"At 3 sigma every corner and range lies within the specification's {limit_text(*limits[closest.range_name])}. "
+        verdict += (f"At 3 sigma every corner and range lies within the specification's {limit_text(*limits[closest.range_name])}. "
                    f"The nearest to the limit is {where(closest)}, at {spans(closest)}.")
     correlated = [row for row in rows if row.correlation is not None and abs(row.correlation) > row.bound]
     measured = [row.correlation for row in rows if row.correlation is not None]
@@ -812,11 +817,6 @@ def record(runs, rows, limits, commit, changed, made_by, simulation=None):
                         + joined(f"{where(row)} ({row.correlation:+.2f})" for row in correlated) + ".")
         else:
             verdict += "Every coefficient lies within the bound that uncorrelated samples exceed 5 % of the time."
-    if failures:
-        verdict += (f" Of the {count * len(runs)} samples, {len(failures)} gave no value, and the statistics leave "
-                    f"{'it' if len(failures) == 1 else 'them'} out (see Failed samples).")
-    else:
-        verdict += " Every sample gave a value."
     text += [verdict, "", "Sigma is the sample standard deviation (n − 1) over the samples that gave a value.", ""]
 
     # tabulate the gain error

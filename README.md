@@ -107,7 +107,7 @@ You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_R
 | port | direction | level | function |
 |---|---|---|---|
 | we | analog | 0.14 V (slow, 100 nA) to 1.09 V (fast, 0.5 nA), see the datasheet | working-electrode current input, I_S flows out of the pin into the cell; compensated for a potentiostat of 100 kHz or more |
-| iref | analog | 40 nA into the pin, about 0.53 to 0.77 V | reference current from the chip's bias generator |
+| iref | analog | 40 nA into the pin, at 0.53 V (fast) to 0.77 V (slow) | reference current from the chip's bias generator |
 | vref | analog | 0.60 V | comparator threshold |
 | vdump | analog | 0.50 V | dump node of the discharge steering, sources I_B (1 - d) |
 | clk | digital in | 50 or 500 kHz | conversion clock |
@@ -122,7 +122,7 @@ You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_R
 
 ## Simulation notes
 
-The whole-circuit benches use trapezoidal integration with `reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1` and a largest step of 1/80 of the clock period. The clock's 10 ns edges are built from ten 1 ns steps, whose corners keep the time step small while the kit flip-flops switch. With looser tolerances the truncation-error control steps across the femtofarad nodes of the flip-flops and Newton iteration settles a latch in the wrong state, and the measurement code refuses any run in which `dis` changes between clock edges (design note "Whole-circuit runs: flip-flop state lost with default tolerances"). A Newton solve that diverges through a flip-flop or the comparator's decision leaves a NaN that the kit's OSDI models never recover from, so ngspice stops with "timestep too small". The whole-circuit command `imara.whole` then simulates that point again with a largest step of T/100 and T/125, and prints a note for each stop (design note "Whole-circuit runs: transients stop at the iref node").
+The whole-circuit benches use trapezoidal integration with `reltol=3e-4 abstol=1e-15 chgtol=1e-16 trtol=1` and a largest step of 1/80 of the clock period. The clock's 10 ns edges are built from ten 1 ns steps, whose corners keep the time step small while the kit flip-flops switch. With looser tolerances the truncation-error control steps across the femtofarad nodes of the flip-flops and Newton iteration settles a latch in the wrong state, and the measurement code refuses any run in which `dis` changes between clock edges (design note "Whole-circuit runs: flip-flop state lost with default tolerances"). A Newton solve that diverges through a flip-flop or the comparator's decision leaves a NaN that the kit's OSDI models never recover from, so ngspice stops with "timestep too small". The whole-circuit command `imara.whole` then simulates that point again with a largest step of T/100 and T/125, and prints a note for each stop (design note "Whole-circuit runs: transients stop at the iref node"). Every ngspice run writes its stdout and its stderr to files of their own (`imara/spice.py`), because a note on stderr can land in the middle of a measure line; figures are read from stdout, and errors are looked for in both.
 
 Two benches of one sign-off run can hold the same record: gain_low and model_agree both simulate the low-range deck at 10 nA, and gain_high and model_agree the high-range deck at 100 nA. The bench that reaches such a record first simulates it in a folder of its own under the run's `spec/shared_records`, and the other takes its files when it is done. The key is the whole deck with the content of every file it includes, comments aside, so only an identical simulation is shared. This saves six of the 31 whole-circuit records of a sign-off run. `make signoff` gives `signoff run` sixteen job slots (`SIGNOFF_JOBS`), so that all ten long whole-circuit benches start at once and share the cores, instead of the last two starting only when the others end.
 
