@@ -11,9 +11,9 @@ Symptom
 Cause
   Four constraints meet in this stage.
 
-  - Level. The follower sets ``we`` = gate - V_SG. The mirror gate runs from about 0.5 V (slow, 100 nA) to 1.2 V (fast, no input), so with ``we`` at 0.75 V the follower's gate must move from about 0.14 to 1.1 V, which only an output stage that swings close to both rails covers. A follower with its well on its source needs y below 0 V at slow, 100 nA.
-  - Speed. The loop crosses over at a few hundred rad/s at 0.5 nA, where the mirror's transconductance is about 15 nS. The path that holds the DC level must act about ten times slower than that, so its transconductance over its capacitance must be near 50 rad/s, 1 to 5 nS on 10 to 50 pF. The first form had about 36 nS on 10 pF, estimated from its output currents.
-  - Leakage. At ff, 70 C the kit's lv NMOS carries 0.2 nA at V_GS = 0 and V_DS = 0.6 V as a stack of five 0.15u/10u devices and 1.0 nA as one (5 pA and 26 pA at tt, 27 C), where a 0.15u/10u PMOS carries 3.3 pA. No NMOS mirror or sink of the amplifier can therefore run much below 2 nA at the fast corner without sitting near its own off current, which puts the amplifier's transconductance at 60 nS or more.
+  - Level. The follower sets ``we`` = gate - V_SG. The mirror gate runs from about 0.5 V (slow, 100 nA) to 1.2 V (fast, no input), so with ``we`` at 0.75 V the follower's gate must move from about 0.14 to 1.1 V, which only an output stage that swings close to both rails covers. A follower with its well on its source leaves y near 0.08 V at slow, 100 nA, below the amplifier's reach.
+  - Speed. The loop crosses over at a few hundred rad/s at 0.5 nA, where the mirror's transconductance is about 15 nS, and the amplifier that holds the DC level acts on the same node. Its transconductance must stay below about 2 nS there (see Fix). The first form had about 36 nS, estimated from its output currents.
+  - Leakage. At ff, 70 C the kit's lv NMOS carries 0.2 nA at V_GS = 0 and V_DS = 0.6 V as a stack of five 0.15u/10u devices and 1.0 nA as one (5 pA and 26 pA at tt, 27 C), where a 0.15u/10u PMOS carries 3.3 pA. A plain NMOS mirror of the amplifier therefore cannot run much below 2 nA at the fast corner without its diode sitting near its own off current, while the transconductance limit asks for output currents near 100 pA.
   - Cell. With the potentiostat referred to ``we``, the cell's admittance at ``we`` below the potentiostat's bandwidth is about s² Cdl / (2 pi gbw), a conductance of -w² Cdl / (2 pi gbw). The loop's crossover must then stay below about 2 pi gbw C_we / Cdl, where C_we is the capacitance on ``we``, or the margin goes. ``make stability-cells`` measures what this does to the present stage (``doc/stability_cells.rst``).
 
 Fix
@@ -25,5 +25,50 @@ Fix
 
   - At fast ``we`` sits 11 to 16 mV above ``vwe``, because the pull mirror runs at the fast corner's NMOS off current and its narrow devices track the wide loads poorly. Building the tail and the output ratios from 0.8u units that track vbn, with the pull reference well above its off current, is the next step.
   - With the referred potentiostat only Cdl = 0.1 nF at 1 MHz reaches 45 degrees at typ (51 degrees). The loop crosses over near 21 kHz at 100 nA, too high for larger electrodes, so more capacitance on ``we`` with a smaller K is the direction for the cell.
+
+  The candidate's amplifier, as simulated (the rest of the mirror as described above, with ``Ci sense y 15p`` and the follower ``XMshift copy y gate y sg13_lv_pmos w=2u l=1u``):
+
+  .. code-block:: spice
+
+     * NMOS stack, nine 0.15u/10u
+     .subckt nstack9 d g s
+     XM1 d g n1 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM2 n1 g n2 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM3 n2 g n3 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM4 n3 g n4 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM5 n4 g n5 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM6 n5 g n6 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM7 n6 g n7 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM8 n7 g n8 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     XM9 n8 g s s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+     .ends nstack9
+
+     * PMOS stack, four w/10u
+     .subckt pstack4 d g s w=1u
+     XM1 n1 g s s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+     XM2 n2 g n1 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+     XM3 n3 g n2 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+     XM4 d g n3 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+     .ends pstack4
+
+     * amplifier on a 3.75 nA vbn tail
+     .subckt input_amp we vwe y vbn vdd vss
+     Xt1 tail vbn tm nstack9
+     Xt2 tm vbn vss nstack9
+     XM1 bl we tail vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+     XM2 br vwe tail vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+     Xll bl bl vdd pstack4 w=16u
+     Xlr br br vdd pstack4 w=16u
+     Xpa y bl vdd pstack4 w=0.3u
+     Xta t br vdd pstack4 w=0.3u
+     * pull mirror: its reference's gate is taken from its drain through an NMOS follower on a vbn sink,
+     * so that the reference stays saturated where the fast corner needs V_GS near zero for 70 pA
+     Xsd t g sm nstack9
+     Xsd2 sm g vss nstack9
+     XMfol vdd t g vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+     Xfs g vbn vss nstack9
+     Xss y g ym nstack9
+     Xss2 ym g vss nstack9
+     .ends input_amp
 
   Other forms were dropped: splitting each input device between the two branches, or mixing the two branch currents at the output, lowers g_a but leaves 23 to 65 mV of offset; a MOS capacitor from ``we`` to y would copy its gate current into ``out``; and a lag in place of an integrator needs a time constant near 0.4 s.
