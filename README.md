@@ -67,6 +67,8 @@ The stretch rows read 32.6 pA against 30 pA (leakage) and 6.61 pA rms against 5 
 
 `.ci/run` on a clean clone of commit 12f8a67 (2026-12-25, 04:46 to 06:19, HOME empty) ended SIGNOFF PASS on both configurations and gave every figure of the table above unchanged. It took 93 min: `make check` 5569 s, of which the converter's spec check 5107 s with up to 33 simulations side by side on the eight cores and its three faults 421 s. The fault `counter_rising_edge` read 124 failures in the counter bench, `output_cascode_length` read an INL of 0.84 % (typ), 33.8 % (slow) and 0.80 % (fast) in the high range, and `dead_discharge_cascode` gave no settled pulse in 160 clocks. In the sign-off run at commit 8e7b925 the spec check took 65 min on eight cores, with four more whole-circuit transients of `make mismatch-loop` sharing them, and no transient stopped. The typical-corner run of 425 clocks at 2 nA (`signoff sim signoff/imara_pulse.toml typ`) took 24 min on one thread with about seven simulations on the eight cores, above the plan's 10 min (`signoff/pending`, row run_time). The IP holds 316 MOS: input mirror 22, bias distributor 4, discharge mirror 117, comparator 23, kit logic 150. The extraction of the core adds 22 dummy devices and 1.3 pF of wiring.
 
+`.ci/run` on a clean clone of commit 71406e5 (2026-12-25, 11:15 to 13:05, HOME empty), whose changes to the signed-off benches are three more saved nodes in the whole-circuit decks and the ngspice runner that keeps stderr apart, ended SIGNOFF PASS on both configurations, and the worst figure of every row in its report is the one in the table above. It took 109 min: `make check` 6560 s, of which the spec check 6038 s and the three faults 478 s, with up to 25 whole-circuit transients at about 27 min of CPU each. A typical-corner overload run timed with and without the three saved nodes afterwards took 112 s and 119 s side by side, so the longer CI is not theirs.
+
 ## Quick start
 
 On a machine with the tools below, you set up the Python side and run the whole circuit with these two commands:
