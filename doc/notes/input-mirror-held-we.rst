@@ -23,7 +23,7 @@ Fix
 
   The best candidate so far keeps the mirror, its cascodes and their bias, the copy diode, the 7 pF bridge and the 3 pF hold, moves the follower's gate to y with its well on y (2u/1u), couples y to ``we`` with 15 pF, and drives y from an amplifier whose outputs run near 100 pA: an NMOS pair (1u/4u) on a vbn tail of about 3.75 nA (0.15u/180u), PMOS loads of four 16u/10u in series, push and pull mirrors of 0.3u against 16u, and a pull mirror whose reference takes its gate through an NMOS follower so that it stays saturated at the fast corner. In block decks of the input mirror alone (schematic, ideal capacitors, not committed) it holds ``we`` within 0.6 mV at typ and 0.2 mV at slow from 0.5 to 100 nA at both ends of the window, copies I_S within 0.09 %, adds about 14 nA, and keeps at least 69 degrees unloaded at every corner and current. It misses two goals:
 
-  - At fast ``we`` sits 11 to 16 mV above ``vwe``, because the pull mirror runs near the fast corner's NMOS off current. With the pull mirror's reference and output stacks twice as long (four stacks of nine 0.15u/10u each) the same decks give 8.0 mV at fast, 0.54 mV at typ and 0.14 mV at slow, with unloaded margins of 69.1 to 98.6 degrees. The amplifier then holds 118 MOS, which would add about a third to the IP's 316 and to the time of every whole-circuit run, so fewer and larger devices that still stay clear of their off current are the next step.
+  - At fast ``we`` sits 11 to 16 mV above ``vwe``, because the pull mirror runs near the fast corner's NMOS off current. With the pull mirror's reference and output stacks twice as long (four stacks of nine 0.15u/10u each) the same decks give 8.0 mV at fast, 0.54 mV at typ and 0.14 mV at slow, with unloaded margins of 69.1 to 98.6 degrees. The amplifier then holds 118 MOS, which would add about a third to the IP's 316 and to the time of every whole-circuit run. With the original stacks and the sources of the pull mirror's two bottom stacks raised instead by one PMOS diode to vss (1u/1u, source and well on the raised node), so that their gates can sit below their sources at fast, the same decks give 0.52 mV at typ, 6.8 mV at slow and 9.0 mV at fast, with unloaded margins of 69.5 to 98.6 degrees and one device added. The slow and fast figures leave little room, and at slow the pull output runs near the bottom of its headroom at 100 nA, so the size of that diode is the next thing to set.
   - With the referred potentiostat only Cdl = 0.1 nF at 1 MHz reaches 45 degrees at typ (51 degrees). The loop crosses over near 21 kHz at 100 nA, too high for larger electrodes, so more capacitance on ``we`` with a smaller K is the direction for the cell.
 
   The candidate's amplifier, as simulated (the rest of the mirror as described above, with ``Ci sense y 15p`` and the follower ``XMshift copy y gate y sg13_lv_pmos w=2u l=1u``):
