@@ -109,7 +109,7 @@ You need ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_R
 | port | direction | level | function |
 |---|---|---|---|
 | we | analog | 0.14 V (slow, 100 nA) to 1.09 V (fast, 0.5 nA), see the datasheet | working-electrode current input, I_S flows out of the pin into the cell; compensated for a potentiostat of 100 kHz or more |
-| iref | analog | 40 nA into the pin, at 0.53 V (fast) to 0.77 V (slow) | reference current from the chip's bias generator |
+| iref | analog | 40 nA into the pin, at 0.53 V (fast) to 0.77 V (slow), low range (`make stability-cells`, extracted core) | reference current from the chip's bias generator |
 | vref | analog | 0.60 V | comparator threshold |
 | vdump | analog | 0.50 V | dump node of the discharge steering, sources I_B (1 - d) |
 | clk | digital in | 50 or 500 kHz | conversion clock |
