@@ -388,10 +388,14 @@ def main(argv=None):
           f"{corner.get('temp')} C), parameters {shown}")
     print(f"{options.range} range: f_CLK {converter.f_clock / 1e3:g} kHz, I_B {converter.i_discharge * 1e9:g} nA, "
           f"I_S {sensor * 1e9:g} nA, gate {gate_clocks / converter.f_clock * 1e3:g} ms ({gate_clocks} clocks)")
-    error = (count / ideal - 1) * 100 if ideal else float("nan")
-    print(f"count {count}, ideal f_CLK T I_S / I_B = {ideal:.2f}, error {error:+.3f} %")
+    # Print the zero point without the shares of I_S, which have no meaning there
+    if ideal:
+        print(f"count {count}, ideal f_CLK T I_S / I_B = {ideal:.2f}, error {(count / ideal - 1) * 100:+.3f} %")
+    else:
+        print(f"count {count} at zero input (zero point), ideal 0")
+    share = f" ({total / sensor * 100:.4f} % of I_S)" if sensor else ""
     print(f"noise of the reading: analog {analog * 1e12:.3f} pA rms (estimate from .noise), quantisation "
-          f"{quantisation * 1e12:.3f} pA rms, resolution {total * 1e12:.3f} pA rms ({total / sensor * 100:.4f} % of I_S)")
+          f"{quantisation * 1e12:.3f} pA rms, resolution {total * 1e12:.3f} pA rms{share}")
     print(f"model time {time.monotonic() - started:.2f} s")
     return 0
 

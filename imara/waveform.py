@@ -46,6 +46,22 @@ def column(waveform, name):
     return waveform[key]
 
 
+def raw_header(lines, source):
+    """The lower-case variable names of an ngspice ASCII raw file of one real analysis, and the index of its Values: line."""
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise WaveformError(f"{source}: not an ASCII raw file (no variable count, Variables: or Values:)") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:values_at]):
+        raise WaveformError(f"{source}: complex data, where a real analysis was expected")
+    names = [line.split()[1].lower() for line in lines[start:values_at] if len(line.split()) >= 2]
+    if count < 1 or len(names) != count:
+        raise WaveformError(f"{source}: {len(names)} variable names for a count of {count}")
+    return names, values_at
+
+
 def read_raw(path):
     """Read an ngspice ASCII raw file of one real analysis into {name: [values]}."""
     path = Path(path)
@@ -54,17 +70,10 @@ def read_raw(path):
     lines = path.read_text(errors="replace").splitlines()
 
     # read the header up to Values:
-    try:
-        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:")
-    except (StopIteration, ValueError):
-        raise WaveformError(f"{path}: not an ASCII raw file (no variable count, Variables: or Values:)") from None
-    if any(line.startswith("Flags:") and "complex" in line for line in lines[:values_at]):
-        raise WaveformError(f"{path}: complex data, a transient raw file is real")
-    names = [line.split()[1].lower() for line in lines[start:values_at] if line.strip()]
-    if len(names) != count or count < 2:
-        raise WaveformError(f"{path}: {len(names)} variable names for a count of {count}")
+    names, values_at = raw_header(lines, path)
+    count = len(names)
+    if count < 2:
+        raise WaveformError(f"{path}: one variable only, where a waveform has time and values")
 
     # read the points of count values, the first line carrying the point's index; a cut last point is dropped
     words = [line.split() for line in lines[values_at + 1:] if line.strip()]

@@ -108,3 +108,17 @@ def test_failed_shared_block_runs_fail_both(tmp_path, monkeypatch):
         (tmp_path / name).mkdir()
         with pytest.raises(parameters.ParameterError, match="exited with 1"):
             blocks.shared_blocks(tmp_path / name, texts, 1, root)
+
+
+def test_decks_hold_v_ref_apart_from_half_the_supply(tmp_path):
+    # At 1.2 V, vdd/2 and V_REF are both 0.60 V; at 1.08 V a deck that used vdd/2 would give 0.54 V
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.temp 0\n.param vdd=1.08\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    decks = [blocks.net_current_deck(header, netlist), blocks.packet_deck(header, netlist, "high"),
+             blocks.noise_deck(header, netlist)]
+    for text in decks:
+        assert "vdd/2" not in text.replace(" ", "") and "0.5*vdd" not in text.replace(" ", "")
+    assert "Vref_src vref_src 0 0.60" in decks[0] and "Vref_src vref_src 0 0.60" in decks[1]
+    assert "Vhold integ 0 0.60" in decks[2]

@@ -111,3 +111,12 @@ def test_run_too_short_for_the_record_fails():
     run = model.step(2e-9, 0.8e-12, 50e3, 100)
     with pytest.raises(measure.MeasureError):
         run.record(400)
+
+
+def test_zero_input_prints_the_zero_point(capsys):
+    # I_S = 0 is the zero-point case: a count and the noise, with no share of I_S
+    assert model.main(["--range", "low", "--is", "0"]) == 0
+    printed = capsys.readouterr().out
+    assert "zero input" in printed
+    assert "resolution" in printed
+    assert "% of I_S" not in printed

@@ -2,73 +2,43 @@ Input mirror: holding we at a pin level
 =======================================
 
 Symptom
-  The second input stage must hold ``we`` within ±10 mV of a pin ``vwe`` (0.75 V) from 0.5 to 100 nA at every corner, with an amplifier that drives the mirror gate through a buffer. Three forms were tried on the schematic of the input mirror alone, in block decks that are not committed (mirror with ``integ`` held at 0.35 and 0.75 V, ``we`` driven by a current source or by the cell, loop gain by Middlebrook's double injection at ``we``). Each kept the present follower as the buffer and moved its gate from ``we`` to a node y that the amplifier sets.
+  The second input stage must hold ``we`` within ±10 mV of a pin ``vwe`` (0.75 V) from 0 to 100 nA at every corner, with an amplifier that drives the mirror gate through a buffer, and its loop must stay damped with a potentiostat referred to ``we``. The first forms were tried on the schematic of the input mirror alone, in block decks that are not committed. Each kept the present follower as the buffer and moved its gate from ``we`` to a node y that the amplifier sets.
 
   - A symmetric OTA on a 10 nA tail from vbn drove y, and 10 pF from ``we`` to y carried the loop's fast path. At typ ``we`` held within 0.6 mV from 0.5 to 100 nA, but at 0.5 nA the loop oscillated: a 5 % step of I_S grew into a relaxation cycle of 17 ms period in a transient.
   - A five-transistor amplifier drove y through an NMOS level shifter and a pseudo-resistor. Its output reached neither end of the range that y needs, and ``we`` missed ``vwe`` by up to 0.3 V at typ.
   - A symmetric OTA with rail-to-rail output drove y through a pseudo-resistor. ``we`` held within 3.8 mV at typ and 1.9 mV at fast, but at slow the follower's gate has to go below the amplifier's reach at 100 nA, and with the follower's well on y the forward-biased source-well junction drives a current through the pseudo-resistor that moves y by tenths of a volt.
+  - A symmetric OTA whose outputs run near 100 pA through 1:53 mirrors, with its pull mirror on long NMOS stacks, held ``we`` within 0.6 mV at typ and 0.2 mV at slow but 11 to 16 mV above ``vwe`` at fast. Stacks long enough to mend the fast corner took the amplifier to 118 MOS.
 
 Cause
   Four constraints meet in this stage.
 
-  - Level. The follower sets ``we`` = gate - V_SG. The mirror gate runs from about 0.5 V (slow, 100 nA) to 1.2 V (fast, no input), so with ``we`` at 0.75 V the follower's gate must move from about 0.14 to 1.1 V, which only an output stage that swings close to both rails covers. A follower with its well on its source leaves y near 0.08 V at slow, 100 nA, below the amplifier's reach.
-  - Speed. The loop crosses over at a few hundred rad/s at 0.5 nA, where the mirror's transconductance is about 15 nS, and the amplifier that holds the DC level acts on the same node. Its transconductance must stay below about 2 nS there (see Fix). The first form had about 36 nS, estimated from its output currents.
-  - Leakage. At ff, 70 C the kit's lv NMOS carries 0.2 nA at V_GS = 0 and V_DS = 0.6 V as a stack of five 0.15u/10u devices and 1.0 nA as one (5 pA and 26 pA at tt, 27 C), where a 0.15u/10u PMOS carries 3.3 pA. A plain NMOS mirror of the amplifier therefore cannot run much below 2 nA at the fast corner without its diode sitting near its own off current, while the transconductance limit asks for output currents near 100 pA.
-  - Cell. With the potentiostat referred to ``we``, the cell's admittance at ``we`` below the potentiostat's bandwidth is about s² Cdl / (2 pi gbw), a conductance of -w² Cdl / (2 pi gbw). The loop's crossover must then stay below about 2 pi gbw C_we / Cdl, where C_we is the capacitance on ``we``, or the margin goes. ``make stability-cells`` measures what this does to the present stage (``doc/stability_cells.rst``).
+  - Level. The follower sets the mirror gate at its own gate plus V_SG. The mirror gate runs from about 0.5 V (slow, 100 nA) to 1.2 V (fast, no input), so with ``we`` at 0.75 V the follower's gate must move from about 0.2 to 1.1 V, which only an output stage that swings close to both rails covers.
+  - Speed. The loop crosses over at a few hundred rad/s at 0.5 nA, where the mirror's transconductance is about 15 nS, and the amplifier that holds the DC level acts on the same node. Its transconductance must stay near 1 nS. With a subthreshold input pair that means output currents near 100 pA.
+  - Leakage. At ff, 70 C the kit's lv NMOS carries 0.2 nA at V_GS = 0 and V_DS = 0.6 V as a stack of five 0.15u/10u devices and 1.0 nA as one (5 pA and 26 pA at tt, 27 C), where a 0.15u/10u PMOS carries 3.3 pA. An NMOS mirror at 100 pA therefore cannot work from V_GS of zero and up at the fast corner.
+  - Cell. With the potentiostat referred to ``we``, the cell's admittance at ``we`` below the potentiostat's bandwidth is about s² Cdl / (2 pi gbw). Together with the capacitance C_we on ``we`` this puts a pole in the input loop at 2 pi gbw C_we / Cdl, and the loop must cross over below it. A larger C_we moves the pole up and the crossover down, so the margin grows with C_we squared. At I_S = 0 nothing draws the mirror's off current out of ``we`` either, so without a sink ``we`` rises toward the supply.
 
 Fix
-  Not complete. The present input stage, its rows and its bench cell stay as they are, and the held stage stands in ``signoff/pending`` (row held_input_stage), with the cell range in row input_loop_cells.
+  The held stage is ``analog/input_mirror_held.spice`` (subckt ``input_mirror_held we vwe out vbn vdd vss``). It is a block of its own, not yet in the converter: the core, its layout and every sign-off bench still hold the present input stage, and the held stage stands in ``signoff/pending`` (rows held_input_stage and input_loop_cells).
 
-  The loop analysis shows why the integrator must be so weak. Across the loop's band the amplifier's output current can only flow through the coupling capacitor into ``we``, so it acts there as a negative conductance of its transconductance g_a. With K the proportional gain from ``we`` to the mirror gate (about 0.5), C_b the bridge and C_i the coupling capacitor, the damping term is g_m K - g_a (1 + K C_b / C_i). At 0.5 nA g_m K is about 7.5 nS, so g_a must stay below about 2 nS, and a larger C_i does not help.
+  - The amplifier is a symmetric OTA with an NMOS pair (1u/4u) on a tail of 3.75 nA from vbn (two stacks of nine 0.15u/10u), PMOS loads of two 16u/10u and outputs of two 0.15u/10u, so its outputs run near 20 to 150 pA and its transconductance near 1 nS. With a tail of 7.5 nA and a hold capacitor of 20 pF the unloaded margin at fast, 0.5 nA was 41 degrees in the scratch block decks.
+  - The pull mirror's sources sit on a 0.15u/10u PMOS diode (0.17 V at fast, 0.31 V at slow), and its gates follow its input through a 0.15u/10u NMOS follower biased by the off current of a 10u/0.5u NMOS. The follower's shift then grows at the corners where the NMOS leak, and at fast the mirror's gates sit below its sources.
+  - The amplifier's output z is coupled to ``we`` by 30 pF and drives the mirror-gate follower (1u/2u PMOS, well on its gate) through an NMOS source follower (1u/1u, biased by a copy of I_S/4). The NMOS follower keeps z above the pull mirror's sources at slow, 100 nA.
+  - A 5u/0.5u PMOS held off at the mirror gate biases the follower at fast and low current, where the amplifier's output otherwise runs into the supply.
+  - A 5u/2u PMOS held off draws current out of ``we``, more than the input stack leaks at every corner, so the loop keeps a working point at I_S = 0. A second one on ``out`` takes the copy of that bleed back. At fast and ``integ`` = 0.35 V the two differ by 9.5 pA.
+  - The hold capacitor grows from 3 to 26 pF, which moves the cell's pole up. The bridge (7 pF) stays.
 
-  The best candidate so far keeps the mirror, its cascodes and their bias, the copy diode, the 7 pF bridge and the 3 pF hold, moves the follower's gate to y with its well on y (2u/1u), couples y to ``we`` with 15 pF, and drives y from an amplifier whose outputs run near 100 pA: an NMOS pair (1u/4u) on a vbn tail of about 3.75 nA (0.15u/180u), PMOS loads of four 16u/10u in series, push and pull mirrors of 0.3u against 16u, and a pull mirror whose reference takes its gate through an NMOS follower so that it stays saturated at the fast corner. In block decks of the input mirror alone (schematic, ideal capacitors, not committed) it holds ``we`` within 0.6 mV at typ and 0.2 mV at slow from 0.5 to 100 nA at both ends of the window, copies I_S within 0.09 %, adds about 14 nA, and keeps at least 69 degrees unloaded at every corner and current. It misses two goals:
+  The amplifier, its bias and the bleeds add 38 MOS to the input mirror's 22, so the IP would hold 354 MOS in place of 316, and 63 pF of MIM capacitors in place of 10.
 
-  - At fast ``we`` sits 11 to 16 mV above ``vwe``, because the pull mirror runs near the fast corner's NMOS off current. With the pull mirror's reference and output stacks twice as long (four stacks of nine 0.15u/10u each) the same decks give 8.0 mV at fast, 0.54 mV at typ and 0.14 mV at slow, with unloaded margins of 69.1 to 98.6 degrees. The amplifier then holds 118 MOS, which would add about a third to the IP's 316 and to the time of every whole-circuit run. With the original stacks and the sources of the pull mirror's two bottom stacks raised instead by one PMOS diode to vss (1u/1u, source and well on the raised node), so that their gates can sit below their sources at fast, the same decks give 0.52 mV at typ, 6.8 mV at slow and 9.0 mV at fast, with unloaded margins of 69.5 to 98.6 degrees and one device added. The slow and fast figures leave little room, and at slow the pull output runs near the bottom of its headroom at 100 nA, so the size of that diode is the next thing to set.
-  - With the referred potentiostat only Cdl = 0.1 nF at 1 MHz reaches 45 degrees at typ (51 degrees). The loop crosses over near 21 kHz at 100 nA, too high for larger electrodes, so more capacitance on ``we`` with a smaller K is the direction for the cell.
+  ``make held-stage`` runs the block at typ, slow and fast in under a minute and writes ``doc/held_stage.rst``. From that record (schematic, block runs):
 
-  The candidate's amplifier, as simulated (the rest of the mirror as described above, with ``Ci sense y 15p`` and the follower ``XMshift copy y gate y sg13_lv_pmos w=2u l=1u``):
+  - ``we`` stays within 2.04 mV (typ), 1.01 mV (slow) and 2.36 mV (fast) of ``vwe`` from 0.5 to 100 nA at both ends of the ``integ`` window, and within 4.45 mV at I_S = 0. The copy is within 0.25 % at typ, and within 1.9 % at fast, 0.5 nA and ``integ`` = 0.35 V, where the bleeds differ.
+  - The amplifier, its bias and the bleeds draw 9.3 nA at 0.5 nA and 20.6 nA at 10 nA beyond the present stage's own I_S/2 at typ, 62 nA at 100 nA.
+  - With a current source on ``we`` the loop keeps at least 69.8 degrees at every corner and current.
+  - With the referred potentiostat of 1 MHz the loop keeps at least 45 degrees at every corner and current for Cdl 0.1 and 1 nF (either Rsol, 69.6 degrees or more), for 10 nF behind 10 kOhm (67.0) and for 1 uF behind 10 kOhm (50.1, fast, 0.5 nA). A 10 kHz potentiostat keeps 45 degrees only with 0.1 nF (47.1, fast, 100 nA). The cells left out fall further: 33.8 degrees for 10 nF behind 100 Ohm, 9.3 for 1 uF behind 100 Ohm, 16.8 for 1 nF and 3.4 for 10 nF behind a 10 kHz potentiostat, and below zero for 1 uF behind it.
+  - The counter electrode sits at 0.15 V at every corner, so a single-supply potentiostat can drive it.
+  - The noise from 1 Hz to 1 kHz at 10 nA is 5.2 pA rms at typ and 5.6 pA rms at slow with Cdl 0.1 to 1 nF and a 1 MHz potentiostat, against 3.7 and 3.9 pA rms for the present stage in the same deck.
+  - After a step to 2 nA at typ (Cdl 1 nF, Rsol 1 kOhm, 1 MHz), from zero or from 80 nA, the copy needs about 158 ms to stay within 1 %, and the record gains or loses about 9.6 packets. ``we`` first moves by about 0.21 V, because the mirror gate has to move and the fast path follows ``we``, and then slews back at the amplifier's output current into the 30 pF. The charge is about C_we times that excursion, so a faster amplifier would shorten the time but not the charge.
 
-  .. code-block:: spice
+  A first whole-circuit run of the held stage, outside CI (schematic core, typ, 2 nA, 100 clocks, one ngspice thread), counted a pulse every 20 clocks as the present stage does, with ``we`` at 0.7518 V, and took 273 s against 244 s for the present stage. ``layout/core.py`` drew the core with the held stage in place (639 by 169 um, 108,210 um²) and sign-off's DRC, LVS and extraction passed on it, in a work tree whose benches were not yet changed to the new pin. What remains is in row held_input_stage.
 
-     * NMOS stack, nine 0.15u/10u
-     .subckt nstack9 d g s
-     XM1 d g n1 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM2 n1 g n2 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM3 n2 g n3 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM4 n3 g n4 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM5 n4 g n5 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM6 n5 g n6 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM7 n6 g n7 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM8 n7 g n8 s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     XM9 n8 g s s sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-     .ends nstack9
-
-     * PMOS stack, four w/10u
-     .subckt pstack4 d g s w=1u
-     XM1 n1 g s s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-     XM2 n2 g n1 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-     XM3 n3 g n2 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-     XM4 d g n3 s sg13_lv_pmos w={w} l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-     .ends pstack4
-
-     * amplifier on a 3.75 nA vbn tail
-     .subckt input_amp we vwe y vbn vdd vss
-     Xt1 tail vbn tm nstack9
-     Xt2 tm vbn vss nstack9
-     XM1 bl we tail vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-     XM2 br vwe tail vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-     Xll bl bl vdd pstack4 w=16u
-     Xlr br br vdd pstack4 w=16u
-     Xpa y bl vdd pstack4 w=0.3u
-     Xta t br vdd pstack4 w=0.3u
-     * pull mirror: its reference's gate is taken from its drain through an NMOS follower on a vbn sink,
-     * so that the reference stays saturated where the fast corner needs V_GS near zero for 70 pA
-     Xsd t g sm nstack9
-     Xsd2 sm g vss nstack9
-     XMfol vdd t g vss sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-     Xfs g vbn vss nstack9
-     Xss y g ym nstack9
-     Xss2 ym g vss nstack9
-     .ends input_amp
-
-  Other forms were dropped: splitting each input device between the two branches, or mixing the two branch currents at the output, lowers g_a but leaves 23 to 65 mV of offset; a MOS capacitor from ``we`` to y would copy its gate current into ``out``; and a lag in place of an integrator needs a time constant near 0.4 s.
+  Other forms were dropped: splitting each input device between the two branches, or mixing the two branch currents at the output, lowers the transconductance but leaves 23 to 65 mV of offset; a MOS capacitor from ``we`` to the amplifier's output would copy its gate current into ``out``; a lag in place of an integrator needs a time constant near 0.4 s; and a pull mirror of long NMOS stacks needs about 80 MOS more.
