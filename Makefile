@@ -136,9 +136,10 @@ stability-cells: core-extract
 	$(PYTHON) -m imara.cells --corners typ,slow,fast --record doc/stability_cells.rst
 
 # Held input stage from its schematic: hold of we at DC and the input loop over the grid of cells at three
-# corners, noise against Cdl at typ and slow, and recovery from a step of I_S at typ, recorded in
-# doc/held_stage.rst (about a minute with six runs at once). The record is written even when points give
-# no figure, and the target then fails.
+# corners, noise against Cdl at typ and slow, recovery from a step of I_S at typ, and we over 2 s at
+# I_S = 0 with and without the cell at three corners, recorded in doc/held_stage.rst (about a minute and a
+# half with six runs at once). The record is written even when points give no figure, and the target then
+# fails.
 .PHONY: held-stage
 held-stage:
 	$(PYTHON) -m imara.held --corners typ,slow,fast --record doc/held_stage.rst

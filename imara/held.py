@@ -1,4 +1,4 @@
-"""Held input stage at the corners: hold of we at DC, the input loop, noise and recovery, on the block's schematic.
+"""Held input stage at the corners: hold of we at DC, the input loop, noise, recovery and zero input, on the block's schematic.
 
 python -m imara.held [--corners typ,slow,fast] [--out build/held] [--record doc/held_stage.rst]
 """
@@ -27,6 +27,7 @@ HOLD_DECK = ROOT / "benches" / "held_hold.sp"
 LOOP_DECK = ROOT / "benches" / "held_loop.sp"
 NOISE_DECK = ROOT / "benches" / "held_noise.sp"
 RECOVERY_DECK = ROOT / "benches" / "held_recovery.sp"
+IDLE_DECK = ROOT / "benches" / "held_zero.sp"
 BLOCK = ROOT / "analog" / "input_mirror_held.spice"
 KIT_INCLUDE = "lib/kit_typ.spice"
 BLOCK_INCLUDE = "../analog/input_mirror_held.spice"
@@ -45,7 +46,7 @@ CELLS = tuple((capacitance, resistance, bandwidth) for capacitance in CAPACITANC
               for resistance in RESISTANCES for bandwidth in BANDWIDTHS)
 LOADS = (UNLOADED,) + CELLS
 PARALLEL_RUNS = 6
-SOURCES = ("benches/held_hold.sp", "benches/held_loop.sp", "benches/held_noise.sp", "benches/held_recovery.sp",
+SOURCES = ("benches/held_hold.sp", "benches/held_loop.sp", "benches/held_noise.sp", "benches/held_recovery.sp", "benches/held_zero.sp",
            "benches/lib/cell.spice", "benches/lib/vbn_reference.spice", "analog/input_mirror.spice", "analog/input_mirror_held.spice", "imara/held.py",
            "imara/cells.py", "imara/cosim.py", "imara/spice.py", "imara/units.py", "signoff/imara_pulse.limits.toml")
 
@@ -68,6 +69,15 @@ START_COPY = 0.02
 START_IDLE = 50e-12
 WAVE = "recovery.txt"
 WAVE_COLUMNS = ("time", "v(we)", "v(vwe)", "i(vhold)", "i(vsensor)")
+
+# zero-input runs at every corner: loads on we by key and name, and the figures' spans and limits
+IDLE_LOADS = {"bare": "no cell", "cell": "bench cell"}
+IDLE_SPAN = 2.0
+IDLE_TAIL = 0.6
+IDLE_BAND = 0.01
+IDLE_WRONG = 0.1
+IDLE_WAVE = "zero.txt"
+IDLE_COLUMNS = ("time", "v(we)", "v(vwe)", "i(vhold)")
 
 # raw file of the hold run whose last point starts each loop run, by the loop run's current
 STARTS = {"10n": "start.raw", "100n": "sweep_100n.raw", "0.5n": "sweep_0.5n.raw"}
@@ -387,20 +397,20 @@ def parse_noise(log, stage):
     return points
 
 
-def read_wave(text, source="wrdata file"):
-    """The columns of a wrdata file with one time scale, by name, checked against WAVE_COLUMNS."""
+def read_wave(text, source="wrdata file", names=WAVE_COLUMNS):
+    """The columns of a wrdata file with one time scale, by name, checked against names."""
     rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows or [word.lower() for word in rows[0]] != list(WAVE_COLUMNS):
-        raise HeldError(f"{source}: the columns are not {' '.join(WAVE_COLUMNS)}")
+    if not rows or [word.lower() for word in rows[0]] != list(names):
+        raise HeldError(f"{source}: the columns are not {' '.join(names)}")
     try:
         values = [[float(word) for word in row] for row in rows[1:]]
     except ValueError:
         raise HeldError(f"{source}: not a number in the data") from None
-    if len(values) < 2 or any(len(row) != len(WAVE_COLUMNS) for row in values):
-        raise HeldError(f"{source}: fewer than two points, or a point without {len(WAVE_COLUMNS)} values")
+    if len(values) < 2 or any(len(row) != len(names) for row in values):
+        raise HeldError(f"{source}: fewer than two points, or a point without {len(names)} values")
     if not all(math.isfinite(value) for row in values for value in row):
         raise HeldError(f"{source}: a value that is not finite")
-    columns = {name: list(column) for name, column in zip(WAVE_COLUMNS, zip(*values))}
+    columns = {name: list(column) for name, column in zip(names, zip(*values))}
     times = columns["time"]
     if times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise HeldError(f"{source}: time does not start at 0 and rise from point to point")
@@ -455,6 +465,21 @@ def recovery_figures(wave, first, step, level=RECOVERY_LEVEL, span=RECOVERY_SPAN
     charge = sum((later[0] - earlier[0]) * (earlier[1] + later[1]) / 2 for earlier, later in zip(points, points[1:]))
     levels = [we[index] for index in after]
     return {"settle": settle, "charge": charge, "packets": charge / PACKET, "we": (min(levels), max(levels))}
+
+
+def idle_figures(wave, span=IDLE_SPAN):
+    """we - vwe at t = 0 and its range over the last IDLE_TAIL, and I(out) at both ends, from a zero-input run's columns."""
+    times = wave["time"]
+    if not close(span, times[-1]):
+        raise HeldError(f"the run ends at {times[-1]:g} s, not {span:g} s")
+    offsets = [we - vwe for we, vwe in zip(wave["v(we)"], wave["v(vwe)"])]
+
+    # tail from the interpolated point at its start
+    start = span - IDLE_TAIL
+    tail = [interpolate(times, offsets, start)] + [offset for time, offset in zip(times, offsets) if time > start]
+    least, greatest = min(tail), max(tail)
+    return {"start": offsets[0], "wrong": abs(offsets[0]) > IDLE_WRONG, "tail": (least, greatest),
+            "within": max(-least, greatest) <= IDLE_BAND, "out": (wave["i(vhold)"][0], wave["i(vhold)"][-1])}
 
 
 def provenance():
@@ -515,7 +540,7 @@ class Runs:
         self.out, self.chosen = out, chosen
         self.headers = {name: header(known[name]) for name in chosen}
         self.hold, self.zero, self.loop = {}, {}, {}
-        self.noise, self.recovery = {}, {}
+        self.noise, self.recovery, self.idle = {}, {}, {}
         self.noise_corners = [corner for corner in chosen if corner in NOISE_CORNERS]
         self.recovery_corners = [corner for corner in chosen if corner == RECOVERY_CORNER]
         self.errors = []
@@ -542,6 +567,10 @@ class Runs:
     def run(self):
         self.prepare()
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+            # The zero-input transients go first, because the one at slow with the cell is the longest run.
+            for corner in self.chosen:
+                for load in IDLE_LOADS:
+                    self.submit(pool, "idle", corner, load, IDLE_DECK, parameters=[("cell", int(load == "cell"))])
             for corner in self.recovery_corners:
                 for first, step in RECOVERY_CASES.items():
                     self.submit(pool, "recovery", corner, first, RECOVERY_DECK, parameters=[("first", first), ("step", step)])
@@ -619,6 +648,19 @@ class Runs:
         except RecoveryFailed as error:
             self.recovery[(corner, first)] = str(error)
 
+    def read_idle(self, corner, load, folder, status, output, notes):
+        # A run that stops or leaves no readable data is kept in the record as failed, beside the runs that gave figures.
+        try:
+            check_run(f"zero input with {IDLE_LOADS[load]}", status, output, notes, folder)
+            wave = read_wave((folder / IDLE_WAVE).read_text(errors="replace"), folder / IDLE_WAVE, IDLE_COLUMNS)
+            value = idle_figures(wave)
+            value["transient_op"] = TRANSIENT_OP in output + notes
+        except HeldError as error:
+            value = str(error)
+        except OSError as error:
+            value = f"no data in {folder / IDLE_WAVE}: {error.strerror}"
+        self.idle[(corner, load)] = value
+
     def corner_points(self, corner):
         return {(current, load): value for current in CURRENTS for load, value in self.loop[(corner, current)][0].items()}
 
@@ -640,6 +682,10 @@ class Runs:
             for first in RECOVERY_CASES:
                 if isinstance(self.recovery[(corner, first)], str):
                     found.append(f"{corner}, recovery from {quantity(first, 'A')}: {self.recovery[(corner, first)]}")
+        for corner in self.chosen:
+            for load in IDLE_LOADS:
+                if isinstance(self.idle[(corner, load)], str):
+                    found.append(f"{corner}, zero input with {IDLE_LOADS[load]}: {self.idle[(corner, load)]}")
         return found
 
 
@@ -703,7 +749,8 @@ def record(runs, command, commit, changed, seconds):
              "``vwe`` is driven at 0.75 V and ``out`` is held at the integ level, each through 1 kOhm, while a current source "
              "draws I_S out of ``we``. I_S is swept by continuation from an operating point at 10 nA, up to 100 nA in 0.5 nA "
              "steps and down to 0.5 nA in 0.1 nA steps. The point at I_S = 0 is an operating point of its own, and a point for "
-             "which ngspice needed its transient op is shown as failed.", ""]
+             "which ngspice needed its transient op is shown as failed. Whether the block stays at that point is shown under "
+             "Zero input.", ""]
     rows, supply_rows = [], []
     for corner in runs.chosen:
         for level in LEVELS:
@@ -753,7 +800,7 @@ def record(runs, command, commit, changed, seconds):
     text += ["Counter electrode", "-----------------", "",
              "The counter electrode's level over every cell and current of the loop runs:", ""]
     text += list_table("Counter electrode, in V", ["Corner", "Lowest", "Highest"], rows)
-    text += noise_section(runs) + recovery_section(runs)
+    text += noise_section(runs) + recovery_section(runs) + idle_section(runs)
 
     failures = runs.failures()
     if failures:
@@ -841,6 +888,56 @@ def recovery_section(runs):
     return text
 
 
+def idle_section(runs):
+    """The zero-input runs as reStructuredText."""
+    band, tail = IDLE_BAND * 1e3, IDLE_TAIL
+    text = [
+        "Zero input", "----------", "",
+        f"At I_S = 0 the block is run in a transient of {IDLE_SPAN:g} s from its operating point, with time steps of at most "
+        "500 us. ``vwe`` is driven at 0.75 V through 1 kOhm, and ``out`` is held at 0.60 V by a voltage source whose current "
+        "is I(out). Each corner is run with no cell, where nothing but the block is on ``we``, and with the bench cell of the "
+        "recovery runs (Cdl 1 nF, Rsol 1 kOhm, gbw 1 MHz) carrying no current of its own.", "",
+        f"The held stage aims to keep ``we`` within {band:g} mV of ``vwe``, and a run is judged on the least and greatest "
+        f"we - vwe over its last {tail:g} s. A run outside that band is shown as a miss. That is a figure of the block, and "
+        f"the run is not failed for it. When ``we`` is more than {IDLE_WRONG * 1e3:g} mV from ``vwe`` at t = 0, the "
+        "operating point that ngspice found is wrong, and the row says so with its value. The rest of that row then shows "
+        "where the block goes from that wrong start. A run that stops or leaves no readable data is failed.", ""]
+    rows = []
+    for corner in runs.chosen:
+        for load, name in IDLE_LOADS.items():
+            value = runs.idle[(corner, load)]
+            if isinstance(value, str):
+                rows.append([corner, name] + ["failed"] * 6)
+                continue
+            start = millivolts(value["start"])
+            if value["wrong"]:
+                start += ", wrong operating point"
+            if value["transient_op"]:
+                start += ", from ngspice's transient op"
+            least, greatest = value["tail"]
+            rows.append([corner, name, start, millivolts(least), millivolts(greatest)]
+                        + [f"{current * 1e12:+.2f}" for current in value["out"]] + ["yes" if value["within"] else "miss"])
+    text += list_table("we at I_S = 0", ["Corner", "Load", "we - vwe at t = 0 (mV)", f"Least in the last {tail:g} s (mV)",
+                                         f"Greatest in the last {tail:g} s (mV)", "I(out) at t = 0 (pA)",
+                                         f"I(out) at {IDLE_SPAN:g} s (pA)", f"Within {band:g} mV"], rows)
+    figures = [value for value in runs.idle.values() if not isinstance(value, str)]
+    within = sum(value["within"] for value in figures)
+    text += [f"``we`` stays within {band:g} mV of ``vwe`` in {within} of the {len(runs.idle)} runs.", ""]
+    return text
+
+
+def idle_summary(value):
+    """One zero-input run in a few words, for the runner's summary."""
+    if isinstance(value, str):
+        return "failed"
+    least, greatest = value["tail"]
+    text = (f"we - vwe {least * 1e3:+.2f} to {greatest * 1e3:+.2f} mV in the last {IDLE_TAIL:g} s, "
+            f"{'within' if value['within'] else 'outside'} {IDLE_BAND * 1e3:g} mV")
+    if value["wrong"]:
+        text = f"wrong operating point ({value['start'] * 1e3:+.1f} mV), then " + text
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m imara.held", description=__doc__.splitlines()[0])
     parser.add_argument("--corners", default="typ,slow,fast")
@@ -859,7 +956,7 @@ def main(argv=None):
             raise HeldError(f"unknown or repeated corner {given}; known: {', '.join(known)}")
         out = writable(options.out, "folder")
         record_path = writable(options.record, "file") if options.record else None
-        missing = [str(path.relative_to(ROOT)) for path in (HOLD_DECK, LOOP_DECK, NOISE_DECK, RECOVERY_DECK, BLOCK)
+        missing = [str(path.relative_to(ROOT)) for path in (HOLD_DECK, LOOP_DECK, NOISE_DECK, RECOVERY_DECK, IDLE_DECK, BLOCK)
                    if not path.is_file()]
         if missing:
             raise HeldError(f"missing {', '.join(missing)}")
@@ -900,6 +997,8 @@ def main(argv=None):
                 value = runs.recovery[(corner, first)]
                 settled = value if isinstance(value, str) else f"settled in {value['settle'] * 1e3:.1f} ms, {value['packets']:+.2f} packets"
                 print(f"{corner}: recovery from {quantity(first, 'A')} {settled}", flush=True)
+        idle = [f"{name}: {idle_summary(runs.idle[(corner, load)])}" for load, name in IDLE_LOADS.items()]
+        print(f"{corner}: zero input, {'; '.join(idle)}", flush=True)
     if record_path:
         try:
             commit, changed = provenance()

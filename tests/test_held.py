@@ -375,3 +375,67 @@ def test_read_wave_refuses_other_columns_or_time():
         held.read_wave(text.replace("1e-3 0.75", "1e-3 nan"))
     with pytest.raises(held.HeldError, match="fewer than two"):
         held.read_wave(text + "2e-3 0.75 0.75\n")
+
+
+# zero-input figures from a run's waveform
+def zero_wave(rows):
+    lines = [" ".join(held.IDLE_COLUMNS)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    return held.read_wave("\n".join(lines) + "\n", names=held.IDLE_COLUMNS)
+
+
+def zero_rows(we):
+    """we at 0, 0.5, 1, 1.3, 1.5, 1.8 and 2 s against vwe at 0.75 V, out from 0.45 to 48 pA."""
+    times = [0, 0.5, 1.0, 1.3, 1.5, 1.8, 2.0]
+    out = [0.45e-12, 2e-12, -5e-12, 10e-12, 30e-12, 45e-12, 48e-12]
+    return [[time, level, 0.75, current] for time, level, current in zip(times, we, out)]
+
+
+def test_zero_input_inside_the_band():
+    # The tail starts at 1.4 s, between points, at +2.85 mV. The point at 1.3 s (+2 mV) is outside it.
+    figures = held.idle_figures(zero_wave(zero_rows([0.754, 0.80, 0.72, 0.752, 0.7537, 0.7541, 0.7538])))
+    assert figures["start"] == pytest.approx(4e-3)
+    assert figures["tail"] == pytest.approx((2.85e-3, 4.1e-3))
+    assert figures["out"] == pytest.approx((0.45e-12, 48e-12))
+    assert figures["within"] and not figures["wrong"]
+
+
+def test_zero_input_outside_the_band():
+    figures = held.idle_figures(zero_wave(zero_rows([0.754, 0.72, 0.78, 0.70, 0.843, 0.698, 0.835])))
+    assert figures["tail"] == pytest.approx((-52e-3, 93e-3))
+    assert not figures["within"] and not figures["wrong"]
+    assert "outside 10 mV" in held.idle_summary(figures)
+
+
+def test_zero_input_from_a_wrong_start():
+    figures = held.idle_figures(zero_wave(zero_rows([-0.88, 0.60, 0.77, 0.78, 0.785, 0.79, 0.788])))
+    assert figures["wrong"] and figures["start"] == pytest.approx(-1.63)
+    assert figures["tail"] == pytest.approx((32.5e-3, 40e-3))
+    assert not figures["within"]
+    assert held.idle_summary(figures).startswith("wrong operating point (-1630.0 mV)")
+
+
+def test_zero_input_refuses_a_run_of_another_length():
+    rows = zero_rows([0.754] * 7)
+    rows[-1][0] = 1.9
+    with pytest.raises(held.HeldError, match="ends at 1.9 s"):
+        held.idle_figures(zero_wave(rows))
+
+
+def test_zero_input_without_data_fails(tmp_path):
+    runs = held.Runs(tmp_path, ["typ"], held.corners())
+    text = "time v(we) v(vwe) i(vhold)\n0 0.754 0.75 4.5e-13\n2 0.7x4 0.75 4.8e-11\n"
+    with pytest.raises(held.HeldError, match="not a number"):
+        held.read_wave(text, names=held.IDLE_COLUMNS)
+
+    # garbled, missing, and from a run that ngspice stopped
+    (tmp_path / held.IDLE_WAVE).write_text(text)
+    runs.read_idle("typ", "cell", tmp_path, 0, "", "")
+    assert "not a number" in runs.idle[("typ", "cell")]
+    runs.read_idle("typ", "bare", tmp_path / "none", 0, "", "")
+    assert runs.idle[("typ", "bare")].startswith("no data")
+    runs.read_idle("typ", "bare", tmp_path, 0, "", "doAnalyses: TRAN:  Timestep too small; time = 1.2, timestep = 1e-20\n")
+    assert "Timestep too small" in runs.idle[("typ", "bare")]
+
+
+def test_zero_deck_writes_the_columns_read():
+    assert f"wrdata {held.IDLE_WAVE} {' '.join(held.IDLE_COLUMNS[1:])}" in held.IDLE_DECK.read_text()
