@@ -205,7 +205,7 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U3
      - With no input current ``we`` has no DC state. It drifts in a transient (254 mV in 20 ms at typ), and at the slow crossings ngspice finds a false operating point with ``we`` at -1.5 V. crossing_leak_slow and crossing_stability_slow stood open for that reason, although a transient at one of those crossings copies 0.5 nA within 0.02 %.
      - moderate
-     - Open in the converter. The held block has a pair of matched bleeds that keep its loop at a working point with no input, and ``we`` stays within 4.45 mV of ``vwe`` there in its block runs.
+     - Open. The held block has a pair of matched bleeds that give its loop an operating point with no input, within 4.46 mV of ``vwe``. Transients from that point show that the block stays there only at fast: at typ and slow the bleed is too small to keep the loop damped, and ``we`` swings or settles elsewhere.
      - ``make held-stage``; rows crossing_leak_slow and crossing_stability_slow of ``signoff/pending``
    * - U4
      - Mismatch was judged at typ only. At slow, 0 C the mirror's small cascodes sit over stacks with about 85 mV across them, where 10 mV of cascode offset moves the copy by 1.0 to 1.4 %, and 20 seeds of the block method at slow read -3.26 to +3.40 % at 3 sigma in the low range (18 samples, two stopped on a false operating point).
@@ -225,7 +225,7 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U7
      - An amplifier of 20 nA driving the mirror gates (about 7 pF) directly puts a pole near 4.3 krad/s, below the loop's crossover with the bench cell at 100 nA, which leaves about 23 degrees. The 7 pF bridge does not help.
      - serious
-     - Open in the converter. The held block keeps the follower as the buffer of the mirror gates, drives the follower's gate from the amplifier's integrating node through an NMOS follower, and keeps its amplifier near 1 nS. Its loop keeps 69.8 degrees or more with a current source at every corner and current.
+     - Open in the converter. The held block keeps the follower as the buffer of the mirror gates, drives the follower's gate from the amplifier's integrating node through an NMOS follower, and keeps its amplifier near 1 nS. Its loop keeps 70.8 degrees or more with a current source at every corner and current.
      - ``make held-stage``; row held_input_stage of ``signoff/pending``
    * - U8
      - At power-up the mirror gate starts at 0 V, so the mirror sources microamps until the amplifier pulls the gate up. ``we`` overshoots by about 0.3 V, and only I_S takes it back, about 1,500 clocks at 10 nA.

@@ -89,7 +89,7 @@ make typ RANGE=low IS=2n
 | `make mismatch-loop SEEDS=1,2,3` | whole-circuit gain error of a few mismatch samples beside the block method's figure, outside CI (hours) |
 | `make mismatch-corners` | the block method of gain_mismatch for 20 samples at typ, slow and fast, with the correlation of the mirror and I_B errors, recorded in `doc/mismatch_corners.rst` (about 15 min) |
 | `make stability-cells` | the input loop's phase margin over a grid of cells (Cdl 0.1 nF to 1 uF, Rsol 100 Ohm and 10 kOhm, a potentiostat referred to `we` of 10 kHz and 1 MHz) at three corners, recorded in `doc/stability_cells.rst` (about 3 min) |
-| `make held-stage` | the held input stage (`analog/input_mirror_held.spice`, not yet in the converter) as a block at typ, slow and fast: `we` against `vwe`, the loop margin over the same grid of cells, the noise against Cdl and the recovery from a step, recorded in `doc/held_stage.rst` (about 1 min) |
+| `make held-stage` | the held input stage (`analog/input_mirror_held.spice`, not yet in the converter) as a block at typ, slow and fast: `we` against `vwe`, the loop margin over the same grid of cells, the noise against Cdl, the recovery from a step and 2 s at zero input, recorded in `doc/held_stage.rst` (about 1.5 min) |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
 | `python3 -m imara.model --range high --is 37n --gate 20m` | the behavioural model: count, error and noise of one gate, from the committed typical-corner parameters, in well under a second |
 | `make model-params` | block runs of the bench model_inl at the typical corner, written to `imara/data/typ.toml` and its noise spectra |
