@@ -149,7 +149,7 @@ def test_least_margin_in_both_orders():
 
 # write the loop runs' starting points from a hold run's raw file
 def test_nodesets_from_the_last_point(cases):
-    values = held.last_point((cases / "held_sweep.raw").read_text())
+    values = held.last_point((cases / "held_sweep_raw.txt").read_text())
     assert values["v(we)"] == 0.75196 and values["i(i-sweep)"] == 5e-10
     lines = held.nodesets(values, 0.5e-9).splitlines()
     for load in ("c", "u", "r"):
@@ -161,13 +161,13 @@ def test_nodesets_from_the_last_point(cases):
 
 
 def test_nodesets_refuse_another_current(cases):
-    values = held.last_point((cases / "held_sweep.raw").read_text())
+    values = held.last_point((cases / "held_sweep_raw.txt").read_text())
     with pytest.raises(held.HeldError, match="not 1e-07"):
         held.nodesets(values, 100e-9)
 
 
 def test_last_point_refuses_a_cut_file(cases):
-    text = (cases / "held_sweep.raw").read_text()
+    text = (cases / "held_sweep_raw.txt").read_text()
     with pytest.raises(held.HeldError, match="whole number of points"):
         held.last_point(text.rsplit("\n", 3)[0] + "\n")
     with pytest.raises(held.HeldError, match="not an ASCII raw file"):
