@@ -26,7 +26,7 @@ XM2 d g mid s sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends held_output
 
 * integrating amplifier
-.subckt held_amplifier we vwe z vbn vdd vss
+.subckt held_amplifier we vwe z bleed_gate bleed_source vbn vdd vss
 Xtail tail vbn tail_mid vss held_tail  ; 3.75 nA: a stronger tail underdamps the loop at 0.5 nA, fast
 Xtail2 tail_mid vbn vss vss held_tail
 XMin_we left we tail vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; small gate, its tunnelling is drawn from we
@@ -44,11 +44,20 @@ XMpull z pull_gate pull_source vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051
 XMshift_pull vdd pull_in pull_gate vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMshift_bias pull_gate vss vss vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  ; off current, so the shift grows where the mirror leaks
 XMraise vss vss pull_source pull_source sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; 0.17 V at fast, 0.31 V at slow
+
+* Bleed bias. Both branches are copied, so that the bleed follows the tail and not the
+* amplifier's output, and it sits on a raised source like the pull mirror.
+Xbleed_left bleed_in left vdd held_output
+Xbleed_right bleed_in right vdd held_output
+XMbleed_ref bleed_in bleed_gate bleed_source vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMshift_bleed vdd bleed_in bleed_gate vss sg13_lv_nmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMshift_bleed_bias bleed_gate vss vss vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMraise_bleed vss vss bleed_source bleed_source sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends held_amplifier
 
 * mirror gate drive
-.subckt held_drive we vwe gate copy vbn vdd vss
-Xamplifier we vwe z vbn vdd vss held_amplifier
+.subckt held_drive we vwe gate copy bleed_gate bleed_source vbn vdd vss
+Xamplifier we vwe z bleed_gate bleed_source vbn vdd vss held_amplifier
 * coupling of we to the amplifier output, 30 pF
 Xcouple1 we z cap_cmim w=25.77u l=25.765u
 Xcouple2 we z cap_cmim w=25.77u l=25.765u
@@ -97,7 +106,7 @@ Xbridge7 we gate cap_cmim w=25.77u l=25.765u
 Cw_z z vss 20f  ; coupling capacitor's bottom plate route
 .ends held_drive
 
-.subckt held_mirror we gate copy out vdd vss
+.subckt held_mirror we gate copy out bleed_gate bleed_source vdd vss
 Xinput input_drain gate vdd vdd input_mirror_unit
 Xoutput output_drain gate vdd vdd input_mirror_unit
 
@@ -112,9 +121,14 @@ XMbias1 bias_node1 cascode vdd vdd sg13_lv_pmos w=0.35u l=10u ad=0.119p as=0.119
 XMbias2 bias_node2 cascode bias_node1 vdd sg13_lv_pmos w=0.35u l=10u ad=0.119p as=0.119p pd=1.38u ps=1.38u
 XMbias3 cascode cascode bias_node2 vdd sg13_lv_pmos w=0.35u l=10u ad=0.119p as=0.119p pd=1.38u ps=1.38u
 
-* bleeds, so that the loop has a working point at zero input
-XMbleed_in vss we we we sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; off current, above the stack's own at every corner
-XMbleed_out vss out out out sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u  ; takes the copy of the input bleed back
+* Bleeds. Eight times the amplifier's output current at balance leaves we, so that at zero input the
+* mirror's transconductance stays above the amplifier's and the loop stays damped. The copy
+* that leaves the output stack matches it, and the cascodes, both with their gates on we,
+* give the two bleed devices the same drain voltage.
+XMbleed_in bleed_in_drain bleed_gate bleed_source vss sg13_lv_nmos w=0.6u l=10u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMbleed_in_cascode we we bleed_in_drain vss sg13_lv_nmos w=0.6u l=2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMbleed_out bleed_out_drain bleed_gate bleed_source vss sg13_lv_nmos w=0.6u l=10u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMbleed_out_cascode output_drain we bleed_out_drain vss sg13_lv_nmos w=0.6u l=2u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * hold capacitor, 26 pF: sets the pole that a large Cdl behind a referred potentiostat makes
 Xhold1 we vdd cap_cmim w=25.77u l=25.765u
@@ -151,6 +165,6 @@ Cw_gate gate vss 50f
 .ends held_mirror
 
 .subckt input_mirror_held we vwe out vbn vdd vss
-Xdrive we vwe gate copy vbn vdd vss held_drive
-Xmirror we gate copy out vdd vss held_mirror
+Xdrive we vwe gate copy bleed_gate bleed_source vbn vdd vss held_drive
+Xmirror we gate copy out bleed_gate bleed_source vdd vss held_mirror
 .ends input_mirror_held
