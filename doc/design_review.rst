@@ -195,7 +195,7 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U1
      - ``we`` sits two source-gate drops below vdd and moves with I_S, corner and supply (0.14 to 0.52 V at slow, 0.65 to 1.09 V at fast, extracted core). A potentiostat that holds the cell 0.6 V below ``we`` then needs its counter side at -0.22 V at typ and -0.46 V at slow, a negative rail that a single-supply implant does not have.
      - serious
-     - Open in the converter, where ``we`` still sits at vdd less two source-gate drops. The held input stage is designed as a block (``analog/input_mirror_held.spice``). In its block runs ``we`` stays within 2.36 mV of ``vwe`` from 0.5 to 100 nA at every corner, and the counter electrode sits at 0.15 V.
+     - Open in the converter, where ``we`` still sits at vdd less two source-gate drops. The held input stage is designed as a block (``analog/input_mirror_held.spice``). In its block runs ``we`` stays within 2.42 mV of ``vwe`` from 0.5 to 100 nA at every corner, and the counter electrode sits at 0.15 V.
      - ``make held-stage``, recorded in ``doc/held_stage.rst``; row held_input_stage of ``signoff/pending``; project row we_level_min until then
    * - U2
      - stability_input was judged with two bench loads only. Other cells come closer to the limit (70 pF with 100 Ohm reads 45.6 degrees at fast, 100 nA, schematic), a 30 kHz potentiostat gives 37 degrees, and the datasheet named no supported cell.
@@ -205,7 +205,7 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U3
      - With no input current ``we`` has no DC state. It drifts in a transient (254 mV in 20 ms at typ), and at the slow crossings ngspice finds a false operating point with ``we`` at -1.5 V. crossing_leak_slow and crossing_stability_slow stood open for that reason, although a transient at one of those crossings copies 0.5 nA within 0.02 %.
      - moderate
-     - Open. The held block has a pair of matched bleeds that give its loop an operating point with no input, within 4.46 mV of ``vwe``. Transients from that point show that the block stays there only at fast: at typ and slow the bleed is too small to keep the loop damped, and ``we`` swings or settles elsewhere.
+     - Open in the converter. The held block draws a bleed of eight times its amplifier's output current out of ``we`` and a matched one out of the output stack, so its loop stays damped at zero input. In 2 s transients at I_S = 0 ``we`` stays within 6.63 mV of ``vwe`` at every corner, with the bench cell and without.
      - ``make held-stage``; rows crossing_leak_slow and crossing_stability_slow of ``signoff/pending``
    * - U4
      - Mismatch was judged at typ only. At slow, 0 C the mirror's small cascodes sit over stacks with about 85 mV across them, where 10 mV of cascode offset moves the copy by 1.0 to 1.4 %, and 20 seeds of the block method at slow read -3.26 to +3.40 % at 3 sigma in the low range (18 samples, two stopped on a false operating point).
@@ -225,7 +225,7 @@ The built converter was read as blocks, benches, records and datasheet. Its bloc
    * - U7
      - An amplifier of 20 nA driving the mirror gates (about 7 pF) directly puts a pole near 4.3 krad/s, below the loop's crossover with the bench cell at 100 nA, which leaves about 23 degrees. The 7 pF bridge does not help.
      - serious
-     - Open in the converter. The held block keeps the follower as the buffer of the mirror gates, drives the follower's gate from the amplifier's integrating node through an NMOS follower, and keeps its amplifier near 1 nS. Its loop keeps 70.8 degrees or more with a current source at every corner and current.
+     - Open in the converter. The held block keeps the follower as the buffer of the mirror gates, drives the follower's gate from the amplifier's integrating node through an NMOS follower, and keeps its amplifier near 1 nS. Its loop keeps 69.1 degrees or more with a current source at every corner and current.
      - ``make held-stage``; row held_input_stage of ``signoff/pending``
    * - U8
      - At power-up the mirror gate starts at 0 V, so the mirror sources microamps until the amplifier pulls the gate up. ``we`` overshoots by about 0.3 V, and only I_S takes it back, about 1,500 clocks at 10 nA.

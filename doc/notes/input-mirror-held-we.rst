@@ -24,20 +24,20 @@ Fix
   - The pull mirror's sources sit on a 0.15u/10u PMOS diode (0.17 V at fast, 0.31 V at slow), and its gates follow its input through a 0.15u/10u NMOS follower biased by the off current of a 10u/0.5u NMOS. The follower's shift then grows at the corners where the NMOS leak, and at fast the mirror's gates sit below its sources.
   - The amplifier's output z is coupled to ``we`` by 30 pF and drives the mirror-gate follower (1u/2u PMOS, well on its gate) through an NMOS source follower (1u/1u, biased by a copy of I_S/4). The NMOS follower keeps z above the pull mirror's sources at slow, 100 nA.
   - A 5u/0.5u PMOS held off at the mirror gate biases the follower at fast and low current, where the amplifier's output otherwise runs into the supply.
-  - A 5u/2u PMOS held off draws current out of ``we``, more than the input stack leaks at every corner, so the loop has an operating point at I_S = 0. A second one on ``out`` takes the copy of that bleed back. At fast and ``integ`` = 0.35 V the two differ by 9.5 pA. That operating point is not yet one the block stays at (see below).
+  - A bleed of eight times the amplifier's output current at balance leaves ``we``, so that at zero input the mirror's transconductance stays above the amplifier's and the loop stays damped. It is copied from both amplifier branches, so it follows the tail and not the amplifier's output, through an NMOS mirror on a raised source like the pull mirror's. A matched bleed leaves the output stack, and cascodes with their gates on ``we`` give both bleed devices the same drain voltage. A first form, two PMOS held off, gave an operating point at zero input but left the loop undamped at typ and slow, where their current is a few pA: in 2 s transients ``we`` swung from -52 to +93 mV about ``vwe`` at typ and sat 45 to 51 mV above it at slow. A bleed copied from the pull mirror alone left typ swinging, because the pull current falls to nothing while the amplifier pushes.
   - The hold capacitor grows from 3 to 26 pF, which moves the cell's pole up. The bridge (7 pF) stays.
 
-  The amplifier, its bias and the bleeds add 38 MOS to the input mirror's 22, so the IP would hold 354 MOS in place of 316, and 63 pF of MIM capacitors in place of 10.
+  The amplifier, its bias and the bleeds add 48 MOS to the input mirror's 22, so the IP would hold 364 MOS in place of 316, and 63 pF of MIM capacitors in place of 10.
 
   ``make held-stage`` runs the block at typ, slow and fast in under a minute and writes ``doc/held_stage.rst``. From that record (schematic, block runs):
 
-  - ``we`` stays within 2.04 mV (typ), 1.00 mV (slow) and 2.36 mV (fast) of ``vwe`` from 0.5 to 100 nA at both ends of the ``integ`` window. The operating point at I_S = 0 is within 4.46 mV, but transients from it (section Zero input of the record) show that the block stays there only at fast (+4.48 mV). At typ and slow the bleed is a few pA or less, the mirror's transconductance there falls far below the amplifier's, and the damping condition of the loop fails. Over the last 0.6 s of 2 s, ``we`` swings from -52 to +93 mV about ``vwe`` at typ with no cell, and sits 45 to 51 mV above it at slow with or without the cell. At typ with the bench cell it settles within 4 mV, but with 48 pA out of the mirror, which is not the operating point (0.45 pA). Zero input therefore stays open. A bleed copied from the amplifier's pull mirror, four times its current, held slow within 2 mV in scratch runs but left fast 22 mV high and typ swinging, because the pull current falls to nothing while the amplifier pushes. The bleed must follow the amplifier's bias, not its output. The copy is within 0.25 % at typ, and within 1.9 % at fast, 0.5 nA and ``integ`` = 0.35 V, where the bleeds differ.
-  - The amplifier, its bias and the bleeds draw 9.3 nA at 0.5 nA and 20.6 nA at 10 nA beyond the present stage's own I_S/2 at typ, 62 nA at 100 nA.
-  - With a current source on ``we`` the loop keeps at least 70.8 degrees at every corner and current.
-  - With the referred potentiostat of 1 MHz the loop keeps at least 45 degrees at every corner and current for Cdl 0.1 and 1 nF (either Rsol, 70.6 degrees or more), for 10 nF behind 10 kOhm (67.0) and for 1 uF behind 10 kOhm (51.5, fast, 0.5 nA). A 10 kHz potentiostat keeps 45 degrees only with 0.1 nF (47.1, fast, 100 nA). The cells left out fall further: 33.8 degrees for 10 nF behind 100 Ohm, 9.6 for 1 uF behind 100 Ohm, 16.8 for 1 nF and 3.5 for 10 nF behind a 10 kHz potentiostat, and below zero for 1 uF behind it.
+  - ``we`` stays within 2.01 mV (typ), 1.00 mV (slow) and 2.42 mV (fast) of ``vwe`` from 0.5 to 100 nA at both ends of the ``integ`` window. At I_S = 0, 2 s transients from the operating point keep ``we`` within +2.34 mV (typ), +0.86 mV (slow) and +6.63 mV (fast), with the bench cell and without. The copy is within 0.58 % at every corner.
+  - The amplifier, its bias and the bleeds draw 12.8 nA at 0.5 nA, 19.2 nA at 10 nA and 65.6 nA at 100 nA beyond the present stage's own I_S/2 at typ.
+  - With a current source on ``we`` the loop keeps at least 69.1 degrees at every corner and current.
+  - With the referred potentiostat of 1 MHz the loop keeps at least 45 degrees at every corner and current for Cdl 0.1 and 1 nF (either Rsol, 68.9 degrees or more), for 10 nF behind 10 kOhm (67.0) and for 1 uF behind 10 kOhm (48.9, fast, 0.5 nA). A 10 kHz potentiostat keeps 45 degrees only with 0.1 nF (47.1, fast, 100 nA). The cells left out fall further: 33.8 degrees for 10 nF behind 100 Ohm, 9.6 for 1 uF behind 100 Ohm, 16.8 for 1 nF and 3.5 for 10 nF behind a 10 kHz potentiostat, and below zero for 1 uF behind it.
   - The counter electrode sits at 0.15 V at every corner, so a single-supply potentiostat can drive it.
-  - The noise from 1 Hz to 1 kHz at 10 nA is 5.2 pA rms at typ and 5.6 pA rms at slow with Cdl 0.1 to 1 nF and a 1 MHz potentiostat, against 3.7 and 3.9 pA rms for the present stage in the same deck.
-  - After a step from 80 nA to 2 nA at typ (Cdl 1 nF, Rsol 1 kOhm, 1 MHz) the copy needs 163.6 ms to stay within 1 %, and the record loses 9.70 packets. From zero input the run starts from the state of the last bullet and never settles within 1 % (2.0497 nA after 300 ms). ``we`` first moves by about 0.21 V, because the mirror gate has to move and the fast path follows ``we``, and then slews back at the amplifier's output current into the 30 pF. The charge is about C_we times that excursion, so a faster amplifier would shorten the time but not the charge.
+  - The noise from 1 Hz to 1 kHz at 10 nA is 5.25 pA rms at typ and 5.63 pA rms at slow with Cdl 0.1 to 1 nF and a 1 MHz potentiostat, against 3.7 and 3.9 pA rms for the present stage in the same deck.
+  - After a step to 2 nA at typ (Cdl 1 nF, Rsol 1 kOhm, 1 MHz) the copy needs 107.6 ms from zero input and 160.8 ms from 80 nA to stay within 1 %, and the record gains 5.54 and loses 9.25 packets. ``we`` first moves by up to 0.21 V, because the mirror gate has to move and the fast path follows ``we``, and then slews back at the amplifier's output current into the 30 pF. The charge is about C_we times that excursion, so a faster amplifier would shorten the time but not the charge.
 
   A first whole-circuit run of the held stage, outside CI (schematic core, typ, 2 nA, 100 clocks, one ngspice thread), counted a pulse every 20 clocks as the present stage does, with ``we`` at 0.7518 V, and took 273 s against 244 s for the present stage. ``layout/core.py`` drew the core with the held stage in place (639 by 169 um, 108,210 um²) and sign-off's DRC, LVS and extraction passed on it, in a work tree whose benches were not yet changed to the new pin. What remains is in row held_input_stage.
 
