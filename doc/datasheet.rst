@@ -64,7 +64,7 @@ Ranges
      - 10
      - 125 kHz
 
-Full scale is I_S = I_B / 4. The loop keeps balancing up to I_S = I_B. Above that ``integ`` sits at the top rail and every clock discharges, and ``pulse`` still gives one rising edge a clock.
+Full scale is I_S = I_B / 4. The loop keeps balancing up to I_S = I_B. In the low range, above I_B ``integ`` sits at the top rail, every clock discharges and ``pulse`` still gives one rising edge a clock. In the high range at the slow corner this fails. At 2 I_B the input mirror stops copying, hardly any pulse is given and ``overload`` is not set, so the current reads as almost zero.
 
 Ports and timing
 ----------------
@@ -230,7 +230,7 @@ Characteristics
      -
      -
      - gain_high
-   * - Clocks without a pulse edge at I_S = 2 I_B
+   * - Clocks without a pulse edge at I_S = 2 I_B, low range
      - 0
      - 0
      - 0
@@ -323,7 +323,7 @@ Gated counter
      - high for one clock when a new code stands
    * - overload
      - out
-     - set with a code whose every clock discharged, where I_S exceeds I_B
+     - set with a code whose every clock discharged, where I_S exceeds I_B (low range, see Ranges)
 
 You read a code as I_S = code I_B / 2^k, one count being I_B / 2^k of current (156 pA in the low range at k = 8, 0.61 pA at k = 16). The first gate after a reset is withheld, because the loop's charge left outside it by the reset would read into it. A change of ``rng`` restarts the gate, and that gate is withheld too, so no code mixes ranges. With k = 8 you therefore get the first valid code 512 clocks after the release of reset or after a range change. k is taken at the first clock of each gate without a synchroniser, so you must change it only while ``rst_q_n`` is low.
 

@@ -21,7 +21,7 @@ The design review worked concrete cases through the plan by hand, without simula
      - A plain flip-flop output merges pulses above I_S = I_B / 2 and folds the frequency down.
      - serious
      - ``pulse`` is return to zero (q and not clk, a kit NOR of q_b and clk).
-     - row overload_edges (bench overload, I_S = 2 I_B); the counter's overload flag in the counter bench (case file counter_overload)
+     - row overload_edges (bench overload, low range, I_S = 2 I_B); the counter's overload flag in the counter bench (case file counter_overload)
    * - R3
      - Reset or a stopped clock leaves charge outside the loop, and a release of rst_n near a clock edge puts the loop and the counter a clock apart.
      - moderate

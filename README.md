@@ -41,7 +41,7 @@ The converter's figures come from a whole `signoff run signoff/imara_pulse.toml`
 | noise_low, 1 Hz to 1 kHz at 10 nA | at most 10 pA rms | 6.61 pA rms | 6.61 pA rms | | noise |
 | power_low at 10 nA | at most 0.5 uW | 0.301 uW | | | gain_low |
 | power_high at 100 nA | at most 3 uW | 1.181 uW | | | gain_high |
-| overload_edges (own row), clocks without a pulse edge at 2 I_B | at most 0 | 0 | 0 | 0 | overload |
+| overload_edges (own row), clocks without a pulse edge at 2 I_B, low range | at most 0 | 0 | 0 | 0 | overload |
 | we_level_min (own row), lowest ``we`` | at least 0.10 V | 0.380 V | 0.142 V | 0.648 V | we_level |
 | range_change_packet (own row), first high-range packet | within ±1 % | -0.47 % | -0.60 % | -0.34 % | range_change |
 | core_leakage, drawn core alone, extracted | at most 100 pA | | | 27.3 pA | core_leak |
